@@ -12,11 +12,13 @@
 + read_count4 read_count3 read_count2 read_count1 read_count0
 + adc_sample frozen done full
 * sequencer
+* clk is an event-driven node that only the logic sees, so every clock edge is exact. An analog clock
+* through a bridge is seen only at the solver's next time point, which moved the edges by up to 1 ns.
 * bridges switch at half of vdd_logic within tens of ps, because their 1 ns defaults would eat the write window
-Ain [clk rst_n trigger read_req arm post_count3 post_count2 post_count1 post_count0
+Ain [rst_n trigger read_req arm post_count3 post_count2 post_count1 post_count0
 + read_div4 read_div3 read_div2 read_div1 read_div0 read_count4 read_count3 read_count2 read_count1 read_count0]
-+ [dclk drst_n dtrigger dread_req darm dpost3 dpost2 dpost1 dpost0 ddiv4 ddiv3 ddiv2 ddiv1 ddiv0 dcount4 dcount3 dcount2 dcount1 dcount0] logic_in
-Aseq [dclk drst_n dtrigger dread_req darm dpost3 dpost2 dpost1 dpost0 ddiv4 ddiv3 ddiv2 ddiv1 ddiv0 dcount4 dcount3 dcount2 dcount1 dcount0]
++ [drst_n dtrigger dread_req darm dpost3 dpost2 dpost1 dpost0 ddiv4 ddiv3 ddiv2 ddiv1 ddiv0 dcount4 dcount3 dcount2 dcount1 dcount0] logic_in
+Aseq [clk drst_n dtrigger dread_req darm dpost3 dpost2 dpost1 dpost0 ddiv4 ddiv3 ddiv2 ddiv1 ddiv0 dcount4 dcount3 dcount2 dcount1 dcount0]
 + [dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 dwr drd drst dtopen dadc dfrozen ddone dfull] sequencer
 Aout [dsel0 dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11 dsel12 dsel13 dsel14 dsel15 dwr drd drst dtopen dadc dfrozen ddone dfull]
 + [lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6 lsel7 lsel8 lsel9 lsel10 lsel11 lsel12 lsel13 lsel14 lsel15 lwr lrd lrst ltopen ladc frozen done full] logic_out

@@ -1,11 +1,15 @@
 channel function: 24 scrambled levels written, frozen by the trigger, 16 cells read back at 2 MHz
 .include harness.spice
+.include read_rate.spice
 
 .param post_count=4 read_div=25 read_count=16
 .param slot=20n e1=30.1n
 
-* 50 MHz clock with 1 ns edges, crossing half swing at e1 first after reset
-Vclk clk 0 pulse(0 {logic_high} 9.6n 1n 1n 9n 20n)
+Aclock_stop [clock_stop] clock_file
+.model clock_file d_source(input_file="$ROOT/benches/clock_run.txt")
+
+* reset released before the second clock edge, so writing starts at e1
+Vrst rst_n 0 pwl(0 0 25n 0 25.2n {logic_high})
 
 * one level a slot, each taken 4 ns after the previous cell has opened
 Vin vin_source 0 pwl(

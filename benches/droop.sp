@@ -1,37 +1,50 @@
-droop at 125 C: a 0.5 V and a 2.3 V cell read after a short hold, after 20 us and after 100 us, the clock stopped between reads
+droop at 125 C: a 0.5 V and a 2.3 V cell read after a short hold, after 20 us and after 100 us, each written again with the same level and history, the clock stopped in the holds
 .include harness.spice
+.include read_rate.spice
 
+* Each phase resets the sequencer, writes cell 0 at 0.5 V and cells 1 and 2 at 2.3 V, and reads
+* cells 0 and 1. Phase 0 only gives the next phases the same history. The clock stops from the
+* freeze to the end of each long hold, because nothing moves then and its edges would only hold
+* the solver to small steps.
+*   1  read at once, about 0.5 and 1 us after writing
+*   2  read after a 20 us hold
+*   3  read after a 100 us hold
 .param post_count=2 read_div=25 read_count=2
-.param slot=20n e1=30.1n
+.param first=30.1n phase=1140n hold2=20000n hold3=100000n
+.param phase1={first+phase} phase2={phase1+phase} phase3={phase2+hold2+phase}
 
-* the clock runs in three bursts, around the writes and each pair of reads, and is low in between.
-* Pulse trains of a set length leave no edges in the hold, where the solver would otherwise stop.
-Vclock1 clk clock2 pulse(0 {logic_high} 9.6n 1n 1n 9n 20n 90)
-Vclock2 clock2 clock3 pulse(0 {logic_high} 20509.6n 1n 1n 9n 20n 62)
-Vclock3 clock3 0 pulse(0 {logic_high} 100509.6n 1n 1n 9n 20n 60)
+Aclock_stop [clock_stop] clock_file
+.model clock_file d_source(input_file="$ROOT/benches/droop_clock.txt")
 
-* Two laps of cells 0 to 5 low, high, low, high, low, high, cells 6 to 14 at 1.4 V and cell 15 high.
-* Every low cell is then written just after a high one and every high cell just after a low one,
-* so the cells of a level differ only in how long they are held.
-Vin vin_source 0 pwl(
-+ 0 0.5 {e1+1*slot+4n} 0.5 {e1+1*slot+5n} 2.3
-+ {e1+2*slot+4n} 2.3 {e1+2*slot+5n} 0.5 {e1+3*slot+4n} 0.5 {e1+3*slot+5n} 2.3
-+ {e1+4*slot+4n} 2.3 {e1+4*slot+5n} 0.5 {e1+5*slot+4n} 0.5 {e1+5*slot+5n} 2.3
-+ {e1+6*slot+4n} 2.3 {e1+6*slot+5n} 1.4 {e1+15*slot+4n} 1.4 {e1+15*slot+5n} 2.3
-+ {e1+16*slot+4n} 2.3 {e1+16*slot+5n} 0.5 {e1+17*slot+4n} 0.5 {e1+17*slot+5n} 2.3
-+ {e1+18*slot+4n} 2.3 {e1+18*slot+5n} 0.5 {e1+19*slot+4n} 0.5 {e1+19*slot+5n} 2.3
-+ {e1+20*slot+4n} 2.3 {e1+20*slot+5n} 0.5 {e1+21*slot+4n} 0.5 {e1+21*slot+5n} 2.3
-+ {e1+22*slot+4n} 2.3 {e1+22*slot+5n} 1.4 {e1+31*slot+4n} 1.4 {e1+31*slot+5n} 2.3 )
+* reset, released 5 ns before each phase's first clock edge
+Vrst rst_n 0 pwl(0 0 {first-5n} 0 {first-4.8n} {logic_high}
++ {phase1-15n} {logic_high} {phase1-14.8n} 0 {phase1-5n} 0 {phase1-4.8n} {logic_high}
++ {phase2-15n} {logic_high} {phase2-14.8n} 0 {phase2-5n} 0 {phase2-4.8n} {logic_high}
++ {phase3-15n} {logic_high} {phase3-14.8n} 0 {phase3-5n} 0 {phase3-4.8n} {logic_high})
 
-* writing ends with cell 15 of the second lap, then two cells are read in each burst
-Vtrig trigger 0 pwl(0 0 {e1+29*slot+5n} 0 {e1+29*slot+5.2n} {logic_high})
-Vreq read_req 0 pwl(0 0 {e1+665n} 0 {e1+665.2n} {logic_high} {e1+695n} {logic_high} {e1+695.2n} 0
-+ 20560n 0 20560.2n {logic_high} 20590n {logic_high} 20590.2n 0
-+ 100560n 0 100560.2n {logic_high} 100590n {logic_high} 100590.2n 0)
+* 0.5 V for cell 0, then 2.3 V from 5 ns after it opens, back to 0.5 V once cell 2 has opened
+Vin vin_source 0 pwl(0 0.5
++ {first+25n} 0.5 {first+26n} 2.3 {first+64n} 2.3 {first+65n} 0.5
++ {phase1+25n} 0.5 {phase1+26n} 2.3 {phase1+64n} 2.3 {phase1+65n} 0.5
++ {phase2+25n} 0.5 {phase2+26n} 2.3 {phase2+64n} 2.3 {phase2+65n} 0.5
++ {phase3+25n} 0.5 {phase3+26n} 2.3 {phase3+64n} 2.3 {phase3+65n} 0.5)
+
+* a trip in the first slot of each phase, so that three cells are written
+Vtrig trigger 0 pwl(0 0 {first+5n} 0 {first+5.2n} {logic_high} {first+15n} {logic_high} {first+15.2n} 0
++ {phase1+5n} 0 {phase1+5.2n} {logic_high} {phase1+15n} {logic_high} {phase1+15.2n} 0
++ {phase2+5n} 0 {phase2+5.2n} {logic_high} {phase2+15n} {logic_high} {phase2+15.2n} 0
++ {phase3+5n} 0 {phase3+5.2n} {logic_high} {phase3+15n} {logic_high} {phase3+15.2n} 0)
+
+* each read request 5 ns after the first clock edge that follows the freeze or the hold
+Vreq read_req 0 pwl(0 0
++ {first+85n} 0 {first+85.2n} {logic_high} {first+105n} {logic_high} {first+105.2n} 0
++ {phase1+85n} 0 {phase1+85.2n} {logic_high} {phase1+105n} {logic_high} {phase1+105.2n} 0
++ {phase2+hold2+85n} 0 {phase2+hold2+85.2n} {logic_high} {phase2+hold2+105n} {logic_high} {phase2+hold2+105.2n} 0
++ {phase3+hold3+85n} 0 {phase3+hold3+85.2n} {logic_high} {phase3+hold3+105n} {logic_high} {phase3+hold3+105.2n} 0)
 Varm arm 0 dc 0
 
 .control
-set record_step = 2n record_stop = 101.62u record_max = 100n
+set record_step = 2n record_stop = 124.58u record_max = 100n
 .endc
 .include record.spice
 .end

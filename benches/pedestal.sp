@@ -1,10 +1,15 @@
 pedestal spread and mean offset: 1.4 V written into all 16 cells, read back at 2 MHz
 .include harness.spice
+.include read_rate.spice
 
 .param post_count=2 read_div=25 read_count=16
 .param slot=20n e1=30.1n
 
-Vclk clk 0 pulse(0 {logic_high} 9.6n 1n 1n 9n 20n)
+Aclock_stop [clock_stop] clock_file
+.model clock_file d_source(input_file="$ROOT/benches/clock_run.txt")
+
+* reset released before the second clock edge, so writing starts at e1
+Vrst rst_n 0 pwl(0 0 25n 0 25.2n {logic_high})
 Vin vin_source 0 dc 1.4
 
 * two laps, so that every cell is written from 1.4 V, and a trip in slot 29 ends writing with

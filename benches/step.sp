@@ -1,37 +1,42 @@
-step error: the cell written one slot after a 1.8 V step, against the same cell written after two laps at the final level
+step error: the cell written one slot after a 1.8 V step, against the same cell written with no step, rising and falling
 .include harness.spice
+.include read_rate.spice
 
-* Each phase freezes with cell 0 written last, so that cell 1 is the oldest and the
-* only cell read. Rising: 0.5 V for 17 slots, 2.3 V from the moment cell 0 opens.
-* Settled: two more laps at 2.3 V. Then the same falling.
-.param post_count=15 read_div=25 read_count=1
-.param slot=20n e1=30.1n
-.param rise_at={e1} settled_at={e1+1260n} fall_at={e1+2820n} low_at={e1+4060n}
+* Each phase resets the sequencer, writes cells 0, 1 and 2, and reads cells 0 and 1. The step
+* comes as cell 0 opens, so cell 1 is written one slot after it. Cell 1 holds the step's starting
+* level from the phase before, as it would after a lap at that level.
+*   0  0.5 V, not read
+*   1  0.5 V, rising step to 2.3 V
+*   2  2.3 V held, the settled reference
+*   3  2.3 V, falling step to 0.5 V
+*   4  0.5 V held, the settled reference
+.param post_count=2 read_div=25 read_count=2
+.param first=30.1n phase=1140n start={first+100n}
 
-Vclk clk 0 pulse(0 {logic_high} 9.6n 1n 1n 9n 20n)
+Aclock_stop [clock_stop] clock_file
+.model clock_file d_source(input_file="$ROOT/benches/clock_run.txt")
 
-Vin vin_source 0 pwl(0 0.5 {rise_at+17*slot+1n} 0.5 {rise_at+17*slot+2n} 2.3
-+ {fall_at+16*slot+1n} 2.3 {fall_at+16*slot+2n} 0.5)
+* reset, released 5 ns before each phase's first clock edge
+Vrst rst_n 0 pwl(0 0 {first-5n} 0 {first-4.8n} {logic_high}
++ {start-15n} {logic_high} {start-14.8n} 0 {start-5n} 0 {start-4.8n} {logic_high}
++ {start+1*phase-15n} {logic_high} {start+1*phase-14.8n} 0 {start+1*phase-5n} 0 {start+1*phase-4.8n} {logic_high}
++ {start+2*phase-15n} {logic_high} {start+2*phase-14.8n} 0 {start+2*phase-5n} 0 {start+2*phase-4.8n} {logic_high}
++ {start+3*phase-15n} {logic_high} {start+3*phase-14.8n} 0 {start+3*phase-5n} 0 {start+3*phase-4.8n} {logic_high})
 
-Vtrig trigger 0 pwl(0 0
-+ {rise_at+17*slot+5n} 0 {rise_at+17*slot+5.2n} {logic_high} {rise_at+17*slot+15n} {logic_high} {rise_at+17*slot+15.2n} 0
-+ {settled_at+32*slot+5n} 0 {settled_at+32*slot+5.2n} {logic_high} {settled_at+32*slot+15n} {logic_high} {settled_at+32*slot+15.2n} 0
-+ {fall_at+16*slot+5n} 0 {fall_at+16*slot+5.2n} {logic_high} {fall_at+16*slot+15n} {logic_high} {fall_at+16*slot+15.2n} 0
-+ {low_at+32*slot+5n} 0 {low_at+32*slot+5.2n} {logic_high} {low_at+32*slot+15n} {logic_high} {low_at+32*slot+15.2n} 0)
+Vin vin_source 0 pwl(0 0.5 {start+21n} 0.5 {start+22n} 2.3
++ {start+2*phase+21n} 2.3 {start+2*phase+22n} 0.5)
 
-Vreq read_req 0 pwl(0 0
-+ {rise_at+685n} 0 {rise_at+685.2n} {logic_high} {rise_at+715n} {logic_high} {rise_at+715.2n} 0
-+ {settled_at+985n} 0 {settled_at+985.2n} {logic_high} {settled_at+1015n} {logic_high} {settled_at+1015.2n} 0
-+ {fall_at+665n} 0 {fall_at+665.2n} {logic_high} {fall_at+695n} {logic_high} {fall_at+695.2n} 0
-+ {low_at+985n} 0 {low_at+985.2n} {logic_high} {low_at+1015n} {logic_high} {low_at+1015.2n} 0)
-
-Varm arm 0 pwl(0 0
-+ {settled_at-35n} 0 {settled_at-34.8n} {logic_high} {settled_at-5n} {logic_high} {settled_at-4.8n} 0
-+ {fall_at-35n} 0 {fall_at-34.8n} {logic_high} {fall_at-5n} {logic_high} {fall_at-4.8n} 0
-+ {low_at-35n} 0 {low_at-34.8n} {logic_high} {low_at-5n} {logic_high} {low_at-4.8n} 0)
+* a trip in the first slot of each phase, so that three cells are written
+Vtrig trigger 0 pwl(0 0 {first+5n} 0 {first+5.2n} {logic_high} {first+15n} {logic_high} {first+15.2n} 0
++ {start+5n} 0 {start+5.2n} {logic_high} {start+15n} {logic_high} {start+15.2n} 0
++ {start+1*phase+5n} 0 {start+1*phase+5.2n} {logic_high} {start+1*phase+15n} {logic_high} {start+1*phase+15.2n} 0
++ {start+2*phase+5n} 0 {start+2*phase+5.2n} {logic_high} {start+2*phase+15n} {logic_high} {start+2*phase+15.2n} 0
++ {start+3*phase+5n} 0 {start+3*phase+5.2n} {logic_high} {start+3*phase+15n} {logic_high} {start+3*phase+15.2n} 0)
+Vreq read_req 0 pulse(0 {logic_high} {start+85n} 0.2n 0.2n 20n {phase})
+Varm arm 0 dc 0
 
 .control
-set record_step = 0.5n record_stop = 5.64u record_max = 10n
+set record_step = 0.5n record_stop = 4.68u record_max = 10n
 .endc
 .include record.spice
 .end

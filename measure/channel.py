@@ -27,10 +27,11 @@ def release_margin(record, reads):
     time, level = record["time"], waves.logic_level(record)
     margins = []
     for event in reads:
-        later = [instant for instant in waves.crossings(time, record[f"bot{event.cell}"], level, rising=False) if instant > event.time]
+        edge = event.time + waves.READ_LEAD
+        later = [instant for instant in waves.crossings(time, record[f"bot{event.cell}"], level, rising=False) if instant > edge]
         if not later:
             raise waves.RecordError(f"cell {event.cell} was never released after its read at {event.time:.4g} s")
-        margins.append(later[0] - event.time)
+        margins.append(later[0] - edge)
     return min(margins)
 
 

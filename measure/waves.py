@@ -10,6 +10,8 @@ import numpy as np
 
 CELLS = 16
 RECORD = "record.txt"
+# read taken this long before adc_sample falls
+READ_LEAD = 1e-9
 
 
 class RecordError(Exception):
@@ -92,16 +94,20 @@ def writes(record):
 
 
 def reads(record):
-    """vout at each falling edge of adc_sample, where the housekeeping adc holds, with the cell whose
-    bottom switch was closed. The adc model's own sampling error is not the channel's, so its capacitor
-    is not read."""
+    """vout a fixed lead before each falling edge of adc_sample, with the cell whose bottom switch was
+    closed. The housekeeping adc's switch starts to open at that edge and kicks vout by about 15 mV
+    within 0.5 ns, so the value on the edge itself, or on the record's grid just after it, would be the
+    kick's. The adc model's own sampling error is not the channel's, so its capacitor is not read."""
     time, adc, vout = need(record, "time", "adc", "vout")
     lines = need(record, *(f"bot{cell}" for cell in range(CELLS)))
     level = logic_level(record)
     if np.max(adc) - np.min(adc) < 0.5:
         raise RecordError("adc never toggles")
     found = []
-    for instant in crossings(time, adc, threshold(adc), rising=False):
+    for edge in crossings(time, adc, threshold(adc), rising=False):
+        instant = edge - READ_LEAD
+        if at(time, adc, instant) < threshold(adc):
+            raise RecordError(f"adc was not high {1e9 * READ_LEAD:g} ns before its fall at {edge:.4g} s")
         selected = [cell for cell, line in enumerate(lines) if at(time, line, instant) > level]
         if len(selected) != 1:
             raise RecordError(f"at {instant:.4g} s the adc sampled with cells {selected} selected")

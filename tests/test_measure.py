@@ -14,10 +14,12 @@ VDD = 3.3
 
 
 def build(writes, reads, frozen_at=None, step=STEP):
-    """A record like the benches write: writes are (cell, time, vin), reads (cell, time, value).
-    vin takes its level only 8 ns before the bottom switch opens, and vout its value 60 ns before
-    adc falls, so a reading on the wrong edge would see the old level."""
-    end = max(time for _, time, _ in writes + reads) + 200e-9
+    """A record like the benches write: writes are (cell, time, vin), reads (cell, time, value) or
+    (cell, time, value, read_div), where time is adc's fall. vin takes its level only 8 ns before the
+    bottom switch opens, and vout its value 60 ns before adc falls, so a reading on the wrong edge would
+    see the old level. With read_div, the bottom switch closes where it does in a read slot of that many
+    cycles, 1.5 ns after its clock edge."""
+    end = max(read[1] for read in writes + reads) + 200e-9
     time = np.arange(0.0, end, step)
     record = {"time": time, "vin": np.full_like(time, 0.9), "wr": np.zeros_like(time), "adc": np.zeros_like(time),
               "vout": np.zeros_like(time), "frozen": np.zeros_like(time)}
@@ -27,9 +29,10 @@ def build(writes, reads, frozen_at=None, step=STEP):
         record[f"bot{cell}"][(time >= instant - 16e-9) & (time < instant)] = VDD
         record["vin"][(time >= instant - 8e-9) & (time < instant + 2e-9)] = level
         record["wr"][(time >= instant - 20e-9) & (time < instant + 5e-9)] = VDD
-    for cell, instant, value in sorted(reads, key=lambda read: read[1]):
-        record[f"bot{cell}"][(time >= instant - 100e-9) & (time < instant + 20e-9)] = VDD
-        record["adc"][(time >= instant - 100e-9) & (time < instant)] = 1.2
+    for cell, instant, value, *div in sorted(reads, key=lambda read: read[1]):
+        closed = (div[0] - inl.CLOSED_CYCLES) * inl.CLOCK - 1.5e-9 if div else 100e-9
+        record[f"bot{cell}"][(time >= instant - closed) & (time < instant + 20e-9)] = VDD
+        record["adc"][(time >= instant - min(closed, 100e-9)) & (time < instant)] = 1.2
         record["vout"][time >= instant - 60e-9] = value
     if frozen_at is None:
         frozen_at = max(time for _, time, _ in writes) + 30e-9
@@ -64,9 +67,29 @@ def test_write_takes_vin_at_the_falling_edge(tmp_path):
     assert found[0].time == pytest.approx(100e-9, abs=STEP)
 
 
-def test_read_takes_vout_at_the_falling_edge(tmp_path):
+def test_read_takes_vout_before_the_falling_edge(tmp_path):
     record = roundtrip(build([(3, 100e-9, 1.7)], [(3, 400e-9, 1.711), (5, 900e-9, 0.533)]), tmp_path)
-    assert [(event.cell, round(event.value, 6)) for event in waves.reads(record)] == [(3, 1.711), (5, 0.533)]
+    found = waves.reads(record)
+    assert [(event.cell, round(event.value, 6)) for event in found] == [(3, 1.711), (5, 0.533)]
+    assert found[0].time == pytest.approx(400e-9 - waves.READ_LEAD, abs=STEP)
+
+
+def test_a_kick_after_the_adc_edge_leaves_the_read(tmp_path):
+    # the edge falls just before a grid point, and the adc's switch kicks vout by 15 mV from the edge on
+    instant = 400e-9 + 3 * STEP - 0.05e-9
+    record = build([(3, 100e-9, 1.7)], [(3, instant, 1.711)])
+    record["vout"][record["time"] >= instant] += 0.015
+    assert [round(event.value, 6) for event in waves.reads(roundtrip(record, tmp_path))] == [1.711]
+
+
+def test_a_read_needs_adc_high_before_its_edge(tmp_path):
+    record = build([(3, 100e-9, 1.7)], [(3, 400e-9, 1.711)])
+    record["adc"][(record["time"] >= 400e-9 - 2e-9)] = 0.0
+    record["adc"][(record["time"] >= 400e-9 - 2.5e-9) & (record["time"] < 400e-9 - 2e-9)] = 1.2
+    record["adc"][(record["time"] >= 300e-9) & (record["time"] < 400e-9 - 2.5e-9)] = 0.0
+    record["adc"][(record["time"] >= 300e-9 - 2e-9) & (record["time"] < 300e-9)] = 1.2
+    with pytest.raises(waves.RecordError):
+        waves.reads(roundtrip(record, tmp_path))
 
 
 def test_read_with_two_cells_selected_fails(tmp_path):
@@ -149,8 +172,9 @@ def test_release_margin_is_the_least(tmp_path):
     # the synthetic reads release their cell 20 ns after adc falls; one released 6 ns after
     record = channel_record()
     late = waves.reads(record)[7]
+    edge = late.time + waves.READ_LEAD
     line = record[f"bot{late.cell}"]
-    line[(record["time"] >= late.time + 6e-9) & (record["time"] < late.time + 20e-9)] = 0.0
+    line[(record["time"] >= edge + 6e-9) & (record["time"] < edge + 20e-9)] = 0.0
     assert channel.compute(roundtrip(record, tmp_path))["release_margin_ns"] == pytest.approx(6.0, abs=0.3)
     assert channel.compute(roundtrip(channel_record(), tmp_path))["release_margin_ns"] == pytest.approx(20.0, abs=0.3)
 
@@ -167,35 +191,58 @@ def test_channel_needs_one_freeze(tmp_path):
 INL_LEVELS = [0.5 + 0.225 * index for index in range(9)]
 
 
-def inl_record(bend):
-    """Rounds as the bench runs them: cell 6 takes the level, cell 7 the next level's opposite extreme."""
-    extreme = [2.3 if level < 1.4 else 0.5 for level in INL_LEVELS]
-    targets, fills = [1.4] + INL_LEVELS, extreme + [1.4]
-    writes, reads = [], []
-    for index, (target, fill) in enumerate(zip(targets, fills)):
-        base = 100e-9 + 2e-6 * index
-        writes += [(6, base, target), (7, base + 20e-9, fill)]
-        value = 1.002 * target + 0.003 + (bend.get(index - 1, 0.0) if index else 0.0)
-        reads += [(6, base + 600e-9, value), (7, base + 1.1e-6, 1.002 * fill + 0.003)]
+def inl_record(bend, bend_fast=None):
+    """Rounds as the bench runs them: cell 0 takes the level and is read at 2 MHz, cell 1 its opposite
+    extreme, read at 5 MHz, then cell 3 the level and cell 4 the next level's opposite extreme, both read
+    at 5 MHz. A first read leaves the first level's opposite extreme on the output."""
+    extreme = [2.3 if level < 1.4 else 0.5 for level in INL_LEVELS] + [2.3]
+    writes, reads = [(1, 50e-9, extreme[0])], [(1, 400e-9, 1.002 * extreme[0] + 0.003, 10)]
+    for index, level in enumerate(INL_LEVELS):
+        base = 1e-6 + 3e-6 * index
+        slow = 1.002 * level + 0.003 + bend.get(index, 0.0)
+        fast = 1.002 * level + 0.003 + (bend_fast or {}).get(index, 0.0)
+        writes += [(0, base, level), (1, base + 20e-9, extreme[index]), (3, base + 0.9e-6, level), (4, base + 0.92e-6, extreme[index + 1])]
+        reads += [(0, base + 0.55e-6, slow, 25), (1, base + 0.8e-6, 1.002 * extreme[index] + 0.003, 10),
+                  (3, base + 1.6e-6, fast, 10), (4, base + 1.8e-6, 1.002 * extreme[index + 1] + 0.003, 10)]
     return build(writes, reads)
 
 
 def test_inl_of_a_straight_line_is_zero(tmp_path):
-    assert inl.compute(roundtrip(inl_record({}), tmp_path))["inl_mv"] == pytest.approx(0.0, abs=1e-6)
+    figures = inl.compute(roundtrip(inl_record({}), tmp_path))
+    assert figures["inl_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["inl_5mhz_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_inl_of_one_bent_level(tmp_path):
+@pytest.mark.parametrize("bend", [0.002, -0.002])
+def test_inl_of_one_bent_level(tmp_path, bend):
     # one level off by d at the mean of the levels leaves d * (1 - 1/9) after the fit
-    assert inl.compute(roundtrip(inl_record({4: 0.002}), tmp_path))["inl_mv"] == pytest.approx(2.0 * 8 / 9, rel=1e-4)
-    assert inl.compute(roundtrip(inl_record({4: -0.002}), tmp_path))["inl_mv"] == pytest.approx(2.0 * 8 / 9, rel=1e-4)
+    figures = inl.compute(roundtrip(inl_record({4: bend}), tmp_path))
+    assert figures["inl_mv"] == pytest.approx(2.0 * 8 / 9, rel=1e-4)
+    assert figures["inl_5mhz_mv"] == pytest.approx(0.0, abs=1e-6)
+    figures = inl.compute(roundtrip(inl_record({}, {4: bend}), tmp_path))
+    assert figures["inl_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["inl_5mhz_mv"] == pytest.approx(2.0 * 8 / 9, rel=1e-4)
+
+
+def test_inl_takes_the_read_rate_from_the_slot(tmp_path):
+    record = roundtrip(inl_record({}), tmp_path)
+    reads = waves.reads(record)
+    assert [inl.read_div(record, event) for event in reads[:5]] == [10, 25, 10, 10, 10]
 
 
 def test_inl_needs_the_opposite_extreme_first(tmp_path):
-    writes = [(6, 100e-9, 1.2), (7, 120e-9, 1.3), (6, 2.1e-6, 1.25), (7, 2.12e-6, 1.3)]
-    reads = [(6, 600e-9, 1.2), (7, 1.1e-6, 1.3), (6, 2.6e-6, 1.25), (7, 3.1e-6, 1.3)]
+    writes = [(0, 100e-9, 1.2), (1, 120e-9, 1.3), (0, 2.1e-6, 1.25), (1, 2.12e-6, 1.3)]
+    reads = [(0, 600e-9, 1.2, 25), (1, 1.1e-6, 1.3, 25), (0, 2.6e-6, 1.25, 25), (1, 3.1e-6, 1.3, 25)]
     with pytest.raises(waves.RecordError):
         inl.compute(roundtrip(build(writes, reads), tmp_path))
-    assert inl.compute(roundtrip(inl_record({}), tmp_path))["levels"] == 9
+
+
+def test_inl_needs_nine_levels_at_each_rate(tmp_path):
+    record = inl_record({})
+    kept = record["time"] < 1e-6 + 3e-6 * 8
+    record = {name: values[kept] for name, values in record.items()}
+    with pytest.raises(waves.RecordError):
+        inl.compute(roundtrip(record, tmp_path))
 
 
 # pedestal
@@ -230,9 +277,17 @@ def test_pedestal_needs_every_cell(tmp_path):
 # step
 
 def step_record(rise, fall, pedestal_mv=3.0):
+    """Bursts as the bench writes them: a first one at 0.5 V, then a rising step as cell 0 opens, the
+    rising level held, a falling step and the falling level held. Cells 0 and 1 of each are read."""
     base = 0.001 * pedestal_mv
-    writes = [(9, 100e-9, 2.3), (9, 2e-6, 2.3), (9, 4e-6, 0.5), (9, 6e-6, 0.5)]
-    reads = [(9, 1e-6, 2.3 + base + rise), (9, 3e-6, 2.3 + base), (9, 5e-6, 0.5 + base + fall), (9, 7e-6, 0.5 + base)]
+    firsts, seconds = [0.5, 0.5, 2.3, 2.3, 0.5], [0.5, 2.3, 2.3, 0.5, 0.5]
+    errors = [0.0, rise, 0.0, fall, 0.0]
+    writes, reads = [], []
+    for index, (first, second) in enumerate(zip(firsts, seconds)):
+        start = 100e-9 + 2e-6 * index
+        writes += [(0, start, first), (1, start + 20e-9, second), (2, start + 40e-9, second)]
+        if index:
+            reads += [(0, start + 0.6e-6, first + base), (1, start + 1.1e-6, second + base + errors[index])]
     return build(writes, reads)
 
 
@@ -244,20 +299,28 @@ def test_step_error_is_the_worst_direction(tmp_path, rise, fall):
     assert figures["error_fall_mv"] == pytest.approx(1e3 * fall, abs=1e-4)
 
 
-def test_step_needs_four_reads_of_one_cell(tmp_path):
-    writes = [(9, 100e-9, 2.3), (10, 2e-6, 2.3)]
+def test_step_needs_a_step_and_a_held_level(tmp_path):
+    writes = [(0, 100e-9, 0.5), (1, 120e-9, 2.3)] + [(0, start, 2.3) for start in (2e-6, 4e-6, 6e-6)]
     with pytest.raises(waves.RecordError):
-        step.compute(roundtrip(build(writes, [(9, 1e-6, 2.3), (10, 3e-6, 2.3)]), tmp_path))
+        step.compute(roundtrip(build(writes, [(1, 1e-6, 2.3), (0, 3e-6, 2.3)]), tmp_path))
+    record = step_record(0.0, 0.0)
+    record["vin"][(record["time"] > 4.1e-6) & (record["time"] < 4.2e-6)] = 1.0
+    with pytest.raises(waves.RecordError):
+        step.compute(roundtrip(record, tmp_path))
 
 
 # droop
 
-def droop_record(low, high):
-    """low and high: changes of the read at 20 us and 100 us."""
-    writes = [(cell, 100e-9 + 20e-9 * cell, 0.5 if cell % 2 == 0 else 2.3) for cell in range(6)]
-    holds = [0.5e-6, 0.5e-6, 20.5e-6, 20.5e-6, 100.5e-6, 100.5e-6]
-    changes = [0.0, 0.0, low[0], high[0], low[1], high[1]]
-    reads = [(cell, writes[cell][1] + holds[cell] + 500e-9 * (cell % 2), writes[cell][2] + 0.002 + changes[cell]) for cell in range(6)]
+def droop_record(low, high, holds=(20.2e-6, 100.2e-6)):
+    """Phases as the bench runs them: cell 0 at 0.5 V and cell 1 at 2.3 V, read once for the history,
+    then after a short hold and after each long one. low and high: changes of the read at 20 us and
+    100 us. The history phase reads 4 mV apart, which must not count."""
+    writes, reads, start = [], [], 100e-9
+    for phase, hold in enumerate((0.5e-6, 0.5e-6) + holds):
+        writes += [(0, start, 0.5), (1, start + 20e-9, 2.3), (2, start + 40e-9, 2.3)]
+        changes = {0: (0.004, -0.004), 1: (0.0, 0.0)}.get(phase) or (low[phase - 2], high[phase - 2])
+        reads += [(0, start + hold, 0.502 + changes[0]), (1, start + hold + 500e-9, 2.302 + changes[1])]
+        start += hold + 1.2e-6
     return build(writes, reads, step=2e-9)
 
 
@@ -272,10 +335,10 @@ def test_droop_is_the_worst_level(tmp_path, swap):
 
 
 def test_droop_needs_the_long_holds(tmp_path):
-    writes = [(cell, 100e-9 + 20e-9 * cell, 0.5 if cell % 2 == 0 else 2.3) for cell in range(6)]
-    reads = [(cell, 2e-6 + 600e-9 * cell, writes[cell][2]) for cell in range(6)]
     with pytest.raises(waves.RecordError):
-        droop.compute(roundtrip(build(writes, reads, step=2e-9), tmp_path))
+        droop.compute(roundtrip(droop_record((0.0, 0.0), (0.0, 0.0), holds=(19e-6, 100.2e-6)), tmp_path))
+    with pytest.raises(waves.RecordError):
+        droop.compute(roundtrip(droop_record((0.0, 0.0), (0.0, 0.0), holds=(20.2e-6,)), tmp_path))
 
 
 # reread

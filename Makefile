@@ -31,6 +31,18 @@ channel: sequencer
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn column for signoff/column.toml, and its picture in doc/
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: layout-column column-picture
+
+layout-column:
+	mkdir -p $(BUILD)/gds
+	$(KLAYOUT_PYTHON) layout/column.py $(BUILD)/gds/column.gds
+
+column-picture: layout-column
+	klayout -zz -nc -rx -r layout/column.py -rd gds=$(BUILD)/gds/column.gds -rd png=doc/column.png
+
 # every configuration, then the open items whatever the verdict
 signoff: sequencer
 	status=0; \

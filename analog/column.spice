@@ -7,8 +7,6 @@ XMtp tbus topn plate vdd sg13_hv_pmos w=28u l=0.5u ng=4 as=5.32p ad=7.42p ps=29.
 * storage
 * the island sits on the upper plate, which the lower plate shields from the substrate
 XCs island plate cap_cmim w=25.8u l=25.8u
-Xwp plate vss cparasitic c=10f
-Xwi island vss cparasitic c=2f
 
 * bottom switch
 XMb bbus bot island vss sg13_hv_nmos w=12u l=0.6u ng=2 as=2.28p ad=4.08p ps=12.76u pd=25.36u
@@ -36,10 +34,6 @@ Xc12 tbus bbus bot12 top12 topn12 vdd vss column_cell
 Xc13 tbus bbus bot13 top13 topn13 vdd vss column_cell
 Xc14 tbus bbus bot14 top14 topn14 vdd vss column_cell
 Xc15 tbus bbus bot15 top15 topn15 vdd vss column_cell
-
-* bus wiring
-Xwt tbus vss cparasitic c=60f
-Xwb bbus vss cparasitic c=60f
 
 * write line to the top bus
 * eight times the cell switch, so the path stays under its 1.5 ns budget

@@ -8,12 +8,14 @@
 .param level=1.0
 
 * open loop, with the output held at the level by a DC path that is open at 10 Hz
+* The path is an inductor, since rshunt leaks 1 pA from every internal gate node, and the forty
+* of the drawn input pair moved the output 41 mV off its level through the 1 GOhm resistor it replaces.
 Vdd_open vdd_open 0 {vdd}
 Iib_open vdd_open ib_open dc 10u
 Vref_open ref_open 0 1.0 ac 1
 Xopen ref_open inn_open out_open ib_open vdd_open 0 read_amp_core
 Vlevel out_open hold {level-1.0}
-Rhold hold inn_open 1G
+Lhold hold inn_open 1e9
 Chold inn_open 0 1
 
 * unity gain, for current and offset

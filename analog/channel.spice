@@ -27,59 +27,47 @@ Aout [dsel0 dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11 
 * an unknown output is taken low, so the operating point finds every level shifter settled
 .model logic_out dac_bridge(out_low=0 out_high={vdd_logic} out_undef=0 t_rise=50p t_fall=50p)
 
-* logic buffers at vdd_logic
-Xbsel0 bsel0 lsel0 vdd_logic vss sg13g2_buf_2
-Xbsel1 bsel1 lsel1 vdd_logic vss sg13g2_buf_2
-Xbsel2 bsel2 lsel2 vdd_logic vss sg13g2_buf_2
-Xbsel3 bsel3 lsel3 vdd_logic vss sg13g2_buf_2
-Xbsel4 bsel4 lsel4 vdd_logic vss sg13g2_buf_2
-Xbsel5 bsel5 lsel5 vdd_logic vss sg13g2_buf_2
-Xbsel6 bsel6 lsel6 vdd_logic vss sg13g2_buf_2
-Xbsel7 bsel7 lsel7 vdd_logic vss sg13g2_buf_2
-Xbsel8 bsel8 lsel8 vdd_logic vss sg13g2_buf_2
-Xbsel9 bsel9 lsel9 vdd_logic vss sg13g2_buf_2
-Xbsel10 bsel10 lsel10 vdd_logic vss sg13g2_buf_2
-Xbsel11 bsel11 lsel11 vdd_logic vss sg13g2_buf_2
-Xbsel12 bsel12 lsel12 vdd_logic vss sg13g2_buf_2
-Xbsel13 bsel13 lsel13 vdd_logic vss sg13g2_buf_2
-Xbsel14 bsel14 lsel14 vdd_logic vss sg13g2_buf_2
-Xbsel15 bsel15 lsel15 vdd_logic vss sg13g2_buf_2
-Xbwr bwr lwr vdd_logic vss sg13g2_buf_2
-Xbrd brd lrd vdd_logic vss sg13g2_buf_2
-Xbrst brst lrst vdd_logic vss sg13g2_buf_2
-Xbtopen btopen ltopen vdd_logic vss sg13g2_buf_2
+* logic drivers at vdd_logic
+* inverters rather than buffers, since the shifters take either polarity and an inverter has half the devices
+Xisel0 seln0 lsel0 vdd_logic vss sg13g2_inv_2
+Xisel1 seln1 lsel1 vdd_logic vss sg13g2_inv_2
+Xisel2 seln2 lsel2 vdd_logic vss sg13g2_inv_2
+Xisel3 seln3 lsel3 vdd_logic vss sg13g2_inv_2
+Xisel4 seln4 lsel4 vdd_logic vss sg13g2_inv_2
+Xisel5 seln5 lsel5 vdd_logic vss sg13g2_inv_2
+Xisel6 seln6 lsel6 vdd_logic vss sg13g2_inv_2
+Xisel7 seln7 lsel7 vdd_logic vss sg13g2_inv_2
+Xisel8 seln8 lsel8 vdd_logic vss sg13g2_inv_2
+Xisel9 seln9 lsel9 vdd_logic vss sg13g2_inv_2
+Xisel10 seln10 lsel10 vdd_logic vss sg13g2_inv_2
+Xisel11 seln11 lsel11 vdd_logic vss sg13g2_inv_2
+Xisel12 seln12 lsel12 vdd_logic vss sg13g2_inv_2
+Xisel13 seln13 lsel13 vdd_logic vss sg13g2_inv_2
+Xisel14 seln14 lsel14 vdd_logic vss sg13g2_inv_2
+Xisel15 seln15 lsel15 vdd_logic vss sg13g2_inv_2
+Xiwr wrn_logic lwr vdd_logic vss sg13g2_inv_2
+Xird rdn_logic lrd vdd_logic vss sg13g2_inv_2
+Xitopen topenn_logic ltopen vdd_logic vss sg13g2_inv_2
+* rst keeps a buffer and the shifter's slower output edge to open the reset switch, because the read
+* amplifier's charge balance at read was set with that edge
+Xbrst rst_logic lrst vdd_logic vss sg13g2_buf_2
+* adc_sample leaves the channel, so it keeps its polarity
 Xbadc adc_sample ladc vdd_logic vss sg13g2_buf_2
 
-* level shifters
-Xlsel0 bsel0 sel0 seln0 vdd_logic vdd vss level_shifter
-Xlsel1 bsel1 sel1 seln1 vdd_logic vdd vss level_shifter
-Xlsel2 bsel2 sel2 seln2 vdd_logic vdd vss level_shifter
-Xlsel3 bsel3 sel3 seln3 vdd_logic vdd vss level_shifter
-Xlsel4 bsel4 sel4 seln4 vdd_logic vdd vss level_shifter
-Xlsel5 bsel5 sel5 seln5 vdd_logic vdd vss level_shifter
-Xlsel6 bsel6 sel6 seln6 vdd_logic vdd vss level_shifter
-Xlsel7 bsel7 sel7 seln7 vdd_logic vdd vss level_shifter
-Xlsel8 bsel8 sel8 seln8 vdd_logic vdd vss level_shifter
-Xlsel9 bsel9 sel9 seln9 vdd_logic vdd vss level_shifter
-Xlsel10 bsel10 sel10 seln10 vdd_logic vdd vss level_shifter
-Xlsel11 bsel11 sel11 seln11 vdd_logic vdd vss level_shifter
-Xlsel12 bsel12 sel12 seln12 vdd_logic vdd vss level_shifter
-Xlsel13 bsel13 sel13 seln13 vdd_logic vdd vss level_shifter
-Xlsel14 bsel14 sel14 seln14 vdd_logic vdd vss level_shifter
-Xlsel15 bsel15 sel15 seln15 vdd_logic vdd vss level_shifter
-Xlwr bwr wr wrn vdd_logic vdd vss level_shifter
-Xlrd brd rd rdn vdd_logic vdd vss level_shifter
-Xlrst brst rst rstn vdd_logic vdd vss level_shifter
-Xltopen btopen topen topenn vdd_logic vdd vss level_shifter
+* global level shifters, outputs swapped where the input is inverted
+Xlwr wrn_logic wrn wr vdd_logic vdd vss level_shifter
+Xlrd rdn_logic rdn rd vdd_logic vdd vss level_shifter
+Xlrst rst_logic rst rstn vdd_logic vdd vss level_shifter
+Xltopen topenn_logic topenn topen vdd_logic vdd vss level_shifter
 
 * select timing
-Xdelay sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15
+* each cell shifts its own select, so the selects reach the chain at vdd_logic
+Xdelay seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15
 + topen topenn
 + bot0 bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 bot9 bot10 bot11 bot12 bot13 bot14 bot15
 + top0 top1 top2 top3 top4 top5 top6 top7 top8 top9 top10 top11 top12 top13 top14 top15
 + topn0 topn1 topn2 topn3 topn4 topn5 topn6 topn7 topn8 topn9 topn10 topn11 topn12 topn13 topn14 topn15
-+ ib_dl vdd vss delay_chain
++ ib_dl vdd_logic vdd vss delay_chain
 
 * cells
 Xcolumn wl rl vout sum

@@ -1,4 +1,4 @@
-* Write timing at 50 MHz: level shifter edges, starved delay, gap, window, bottom-to-top skew and supply current
+* Write timing at 50 MHz: shifter, starved closing delay, opening edge, gap, window, bottom-to-top skew and supply current
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -23,31 +23,24 @@ Vsel1 logic1 0 pwl(0 0 25n 0 25.1n {vdd_logic} 45n {vdd_logic} 45.1n 0)
 Vtopen logic_topen 0 {vdd_logic}
 Vwr logic_wr 0 {vdd_logic}
 Vrd logic_rd 0 0
-Xb0 buf0 logic0 vddl 0 sg13g2_buf_2
-Xb1 buf1 logic1 vddl 0 sg13g2_buf_2
-Xbt buf_topen logic_topen vddl 0 sg13g2_buf_2
-Xbw buf_wr logic_wr vddl 0 sg13g2_buf_2
-Xbr buf_rd logic_rd vddl 0 sg13g2_buf_2
+Xi0 seln0 logic0 vddl 0 sg13g2_inv_2
+Xi1 seln1 logic1 vddl 0 sg13g2_inv_2
+Xit topenn_logic logic_topen vddl 0 sg13g2_inv_2
+Xiw wrn_logic logic_wr vddl 0 sg13g2_inv_2
+Xir rdn_logic logic_rd vddl 0 sg13g2_inv_2
 
-* level shifters
-Xls0 buf0 sel0 seln0 vddl vdd_timing 0 level_shifter
-Xls1 buf1 sel1 seln1 vddl vdd_timing 0 level_shifter
-Xlst buf_topen topen topenn vddl vdd_timing 0 level_shifter
-Xlsw buf_wr wr wrn vddl vdd_timing 0 level_shifter
-Xlsr buf_rd rd rdn vddl vdd_timing 0 level_shifter
-Xw0 sel0 0 cparasitic c=10f
-Xw1 seln0 0 cparasitic c=10f
-Xw2 sel1 0 cparasitic c=10f
-Xw3 seln1 0 cparasitic c=10f
+* global level shifters
+Xlst topenn_logic topenn topen vddl vdd_timing 0 level_shifter
+Xlsw wrn_logic wrn wr vddl vdd_timing 0 level_shifter
+Xlsr rdn_logic rdn rd vddl vdd_timing 0 level_shifter
 
 * delay chain, idle cells deselected
-Xdc sel0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ seln0 seln1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
+Xdc seln0 seln1 vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl
 + topen topenn
 + bot0 bot1 bot2 bot3 bot4 bot5 bot6 bot7 bot8 bot9 bot10 bot11 bot12 bot13 bot14 bot15
 + top0 top1 top2 top3 top4 top5 top6 top7 top8 top9 top10 top11 top12 top13 top14 top15
 + topn0 topn1 topn2 topn3 topn4 topn5 topn6 topn7 topn8 topn9 topn10 topn11 topn12 topn13 topn14 topn15
-+ ib vdd_timing 0 delay_chain
++ ib vddl vdd_timing 0 delay_chain
 
 * write and ref lines
 Vwl wl_source 0 1.4
@@ -85,22 +78,23 @@ Xcol wl rl out sum
 
 .tran 100p 50n
 
-* shifter edges, 10 to 90 %
-.meas tran rise_sel0 trig v(sel0) val={0.1*vdd} rise=1 targ v(sel0) val={0.9*vdd} rise=1
-.meas tran rise_sel1 trig v(sel1) val={0.1*vdd} rise=1 targ v(sel1) val={0.9*vdd} rise=1
-.meas tran rise_seln0 trig v(seln0) val={0.9*vdd} fall=1 targ v(seln0) val={0.1*vdd} fall=1
-.meas tran rise_seln1 trig v(seln1) val={0.9*vdd} fall=1 targ v(seln1) val={0.1*vdd} fall=1
-.meas tran fall_sel0 trig v(sel0) val={0.9*vdd} fall=1 targ v(sel0) val={0.1*vdd} fall=1
-.meas tran fall_sel1 trig v(sel1) val={0.9*vdd} fall=1 targ v(sel1) val={0.1*vdd} fall=1
-.meas tran fall_seln0 trig v(seln0) val={0.1*vdd} rise=1 targ v(seln0) val={0.9*vdd} rise=1
-.meas tran fall_seln1 trig v(seln1) val={0.1*vdd} rise=1 targ v(seln1) val={0.9*vdd} rise=1
-.meas tran shifter_rise_ns param='max(max(rise_sel0,rise_sel1),max(rise_seln0,rise_seln1))*1e9'
-.meas tran shifter_fall_ns param='max(max(fall_sel0,fall_sel1),max(fall_seln0,fall_seln1))*1e9'
+* shifter, select to set
+.meas tran shift0 trig v(seln0) val={vdd_logic/2} fall=1 targ v(xdc.xc0.set) val={vdd/2} fall=1
+.meas tran shift1 trig v(seln1) val={vdd_logic/2} fall=1 targ v(xdc.xc1.set) val={vdd/2} fall=1
+.meas tran shift_ns param='max(shift0,shift1)*1e9'
 
 * closing delay, select to bottom gate
-.meas tran delay0 trig v(sel0) val={vdd/2} rise=1 targ v(bot0) val={vdd/2} rise=1
-.meas tran delay1 trig v(sel1) val={vdd/2} rise=1 targ v(bot1) val={vdd/2} rise=1
+.meas tran delay0 trig v(seln0) val={vdd_logic/2} fall=1 targ v(bot0) val={vdd/2} rise=1
+.meas tran delay1 trig v(seln1) val={vdd_logic/2} fall=1 targ v(bot1) val={vdd/2} rise=1
 .meas tran delay_ns param='max(delay0,delay1)*1e9'
+
+* opening, select to bottom gate, and the bottom gate's fall from 90 to 10 %
+.meas tran opening0 trig v(seln0) val={vdd_logic/2} rise=1 targ v(bot0) val={vdd/2} fall=1
+.meas tran opening1 trig v(seln1) val={vdd_logic/2} rise=1 targ v(bot1) val={vdd/2} fall=1
+.meas tran opening_ns param='max(opening0,opening1)*1e9'
+.meas tran fall0 trig v(bot0) val={0.9*vdd} fall=1 targ v(bot0) val={0.1*vdd} fall=1
+.meas tran fall1 trig v(bot1) val={0.9*vdd} fall=1 targ v(bot1) val={0.1*vdd} fall=1
+.meas tran fall_ns param='max(fall0,fall1)*1e9'
 
 * slot boundary
 .meas tran open_bot0 when v(bot0)={vdd/2} fall=1

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all lock sequencer trigger-pulse channel test pytest signoff pending clean
+.PHONY: all lock sequencer trigger-pulse channel test pytest signoff pending clean tolerance crossings inl-mismatch write-buffer-runs
 
 all: sequencer
 
@@ -43,8 +43,114 @@ layout-column:
 column-picture: layout-column
 	klayout -zz -nc -rx -r layout/column.py -rd gds=$(BUILD)/gds/column.gds -rd png=doc/column.png
 
+# the drawn read amplifier (read_amp_core and read_amp_reset) for signoff/read_amp.toml, and its picture in doc/
+.PHONY: layout-read-amp read-amp-picture read-amp-runs
+
+layout-read-amp:
+	mkdir -p $(BUILD)/gds
+	$(KLAYOUT_PYTHON) layout/read_amp.py $(BUILD)/gds
+
+read-amp-picture: layout-read-amp
+	klayout -zz -nc -rx -r layout/read_amp.py -rd gds=$(BUILD)/gds -rd png=doc/read_amp.png
+
+# the read amplifier's own runs outside CI, on its drawn cells: one read's settling, and the gain and
+# loop benches at the crossings of the specification's ranges (benches/read_amp_runs.toml)
+READ_AMP_RUNS ?= read_amp_read:tt read_amp_read:ff_hot \
+  read_amp_gain:ss_cold read_amp_gain:ff_hot_low read_amp_gain:ss_bcs read_amp_gain:ff_wcs \
+  read_amp_loop:ss_cold read_amp_loop:ff_hot_low read_amp_loop:ss_bcs read_amp_loop:ff_wcs
+
+read-amp-runs: layout-read-amp
+	mkdir -p $(BUILD)/read_amp_runs
+	status=0; : > $(BUILD)/read_amp_runs/figures.txt; \
+	for run in $(READ_AMP_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  signoff sim benches/read_amp_runs.toml $$bench --corner $$corner -j 1 \
+	    --out $(BUILD)/read_amp_runs/$$bench-$$corner >> $(BUILD)/read_amp_runs/figures.txt 2>&1 || status=1; \
+	done; cat $(BUILD)/read_amp_runs/figures.txt; exit $$status
+
+# each accuracy bench at its worst corner, at the configuration's tolerances and at reltol 1e-4;
+# the figures go to build/tolerance/ and the README records them
+TOLERANCE_RUNS ?= inl:fs_hot pedestal:ff_hot step:ff_hot droop:tt reread:sf_cold
+
+tolerance: sequencer layout-column layout-read-amp
+	mkdir -p $(BUILD)/tolerance
+	sed 's/reltol=1e-3/reltol=1e-4/' signoff/cairn.toml > $(BUILD)/tolerance/fine.toml
+	status=0; : > $(BUILD)/tolerance/figures.txt; \
+	for run in $(TOLERANCE_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; at=""; \
+	  case $$bench in droop) at="--at temp=125";; esac; \
+	  for config in signoff/cairn.toml $(BUILD)/tolerance/fine.toml; do \
+	    signoff sim $$config $$bench --corner $$corner $$at -j 1 --out $(BUILD)/tolerance/$$bench-$$(basename $$config .toml) \
+	      >> $(BUILD)/tolerance/figures.txt 2>&1 || status=1; \
+	  done; \
+	done; cat $(BUILD)/tolerance/figures.txt; exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges, once, outside CI:
+# slow and cold at 3.0 V is the corner ss_cold, fast and hot at low supply is ff_hot at 3.0 V, and
+# the passives are taken against the transistors in two corners of this target's own
+CROSSING_BENCHES ?= write_buffer_loop ref_buffer_loop read_amp_loop read_amp_gain write_path write_timing
+
+crossings: sequencer layout-column layout-read-amp
+	mkdir -p $(BUILD)/crossings
+	{ cat signoff/cairn.toml; \
+	  printf '\n[[corner]]\nname = "ss_passives_fast"\nprocess = "ss"\nvdd = 3.0\ntemp = -40\nres = "bcs"\ncap = "bcs"\nhbt = "bcs"\nparams = { vdd_logic = 1.08 }\n'; \
+	  printf '\n[[corner]]\nname = "ff_passives_slow"\nprocess = "ff"\nvdd = 3.6\ntemp = 125\nres = "wcs"\ncap = "wcs"\nhbt = "wcs"\nparams = { vdd_logic = 1.32 }\n'; \
+	} > $(BUILD)/crossings/cairn.toml
+	status=0; : > $(BUILD)/crossings/figures.txt; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in "ss_cold" "ff_hot --at vdd=3.0" "ss_passives_fast" "ff_passives_slow"; do \
+	    signoff sim $(BUILD)/crossings/cairn.toml $$bench --corner $$corner -j 1 \
+	      --out $(BUILD)/crossings/$$bench-$${corner%% *} >> $(BUILD)/crossings/figures.txt 2>&1 || status=1; \
+	  done; \
+	done; cat $(BUILD)/crossings/figures.txt; exit $$status
+
+# the select path's own benches, once, outside CI: the largest |Vgs|, |Vgd| and |Vds| of its devices
+# at 3.6 V, and the reset switch's lead over the bottom switch at the start of a read, every corner
+.PHONY: select-path
+
+select-path: layout-column layout-read-amp
+	mkdir -p $(BUILD)/select_path
+	{ cat signoff/cairn.toml; \
+	  printf '\n[[bench]]\nname = "select_voltages"\ndeck = "benches/select_voltages.sp"\n'; \
+	  printf '\n[[bench]]\nname = "select_read"\ndeck = "benches/select_read.sp"\n'; \
+	} > $(BUILD)/select_path/cairn.toml
+	status=0; : > $(BUILD)/select_path/figures.txt; \
+	for corner in sf_cold ff_hot; do \
+	  signoff sim $(BUILD)/select_path/cairn.toml select_voltages --corner $$corner -j 1 \
+	    --out $(BUILD)/select_path/voltages-$$corner >> $(BUILD)/select_path/figures.txt 2>&1 || status=1; \
+	done; \
+	for corner in tt ss_cold ff_hot sf_cold fs_hot; do \
+	  signoff sim $(BUILD)/select_path/cairn.toml select_read --corner $$corner -j 1 \
+	    --out $(BUILD)/select_path/read-$$corner >> $(BUILD)/select_path/figures.txt 2>&1 || status=1; \
+	done; cat $(BUILD)/select_path/figures.txt; exit $$status
+
+# the write buffer's block benches, outside CI: the write line's settling after a cell closes on a
+# 1.8 V step, and the offsets at both ends of the range with the step where the pairs hand over
+write-buffer-runs: sequencer layout-column layout-read-amp
+	mkdir -p $(BUILD)/write_buffer_runs
+	{ cat signoff/cairn.toml; \
+	  printf '\n[[bench]]\nname = "write_line_settle"\ndeck = "benches/write_line_settle.sp"\n'; \
+	  printf '\n[[bench]]\nname = "write_buffer_offset"\ndeck = "benches/write_buffer_offset.sp"\n'; \
+	} > $(BUILD)/write_buffer_runs/cairn.toml
+	status=0; : > $(BUILD)/write_buffer_runs/figures.txt; \
+	for bench in write_line_settle write_buffer_offset; do \
+	  for corner in tt ss_cold ff_hot sf_cold fs_hot; do \
+	    signoff sim $(BUILD)/write_buffer_runs/cairn.toml $$bench --corner $$corner -j 1 \
+	      --out $(BUILD)/write_buffer_runs/$$bench-$$corner >> $(BUILD)/write_buffer_runs/figures.txt 2>&1 || status=1; \
+	  done; \
+	done; cat $(BUILD)/write_buffer_runs/figures.txt; exit $$status
+
+# INL under five mismatch seeds at the typical corner and both extremes, outside CI
+inl-mismatch: sequencer layout-column layout-read-amp
+	mkdir -p $(BUILD)/inl_mismatch
+	status=0; : > $(BUILD)/inl_mismatch/figures.txt; \
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/cairn.toml inl --corner $$corner --samples 5 -j 1 \
+	    --out $(BUILD)/inl_mismatch/$$corner >> $(BUILD)/inl_mismatch/figures.txt 2>&1 || status=1; \
+	done; cat $(BUILD)/inl_mismatch/figures.txt; exit $$status
+
 # every configuration, then the open items whatever the verdict
-signoff: sequencer
+signoff: sequencer layout-column layout-read-amp
 	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -4,7 +4,8 @@ step error: the cell written one slot after a 1.8 V step, against the same cell 
 
 * Each phase resets the sequencer, writes cells 0, 1 and 2, and reads cells 0 and 1. The step
 * comes as cell 0 opens, so cell 1 is written one slot after it. Cell 1 holds the step's starting
-* level from the phase before, as it would after a lap at that level.
+* level from the phase before, as it would after a lap at that level. The step starts 2 ns after
+* the clock edge, so that cell 0 has opened at every corner (1.2 ns after the edge at ss_cold).
 *   0  0.5 V, not read
 *   1  0.5 V, rising step to 2.3 V
 *   2  2.3 V held, the settled reference
@@ -23,8 +24,8 @@ Vrst rst_n 0 pwl(0 0 {first-5n} 0 {first-4.8n} {logic_high}
 + {start+2*phase-15n} {logic_high} {start+2*phase-14.8n} 0 {start+2*phase-5n} 0 {start+2*phase-4.8n} {logic_high}
 + {start+3*phase-15n} {logic_high} {start+3*phase-14.8n} 0 {start+3*phase-5n} 0 {start+3*phase-4.8n} {logic_high})
 
-Vin vin_source 0 pwl(0 0.5 {start+21n} 0.5 {start+22n} 2.3
-+ {start+2*phase+21n} 2.3 {start+2*phase+22n} 0.5)
+Vin vin_source 0 pwl(0 0.5 {start+22n} 0.5 {start+23n} 2.3
++ {start+2*phase+22n} 2.3 {start+2*phase+23n} 0.5)
 
 * a trip in the first slot of each phase, so that three cells are written
 Vtrig trigger 0 pwl(0 0 {first+5n} 0 {first+5.2n} {logic_high} {first+15n} {logic_high} {first+15.2n} 0

@@ -54,7 +54,7 @@ Xrwire2 rl2 0 cparasitic c=300f
 set num_threads=1
 set worst = 1000
 foreach sel 1 0
-  foreach level 0.5 1.4 2.3
+  foreach level 0.5 1.4 1.7 2.3
     alterparam select = $sel
     alterparam vin = $level
     reset

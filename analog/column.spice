@@ -1,8 +1,8 @@
 .subckt column_cell tbus bbus bot top topn vdd vss
 * top switch
 * pmos carries the cell alone above about 1.8 V, so it is 2.4 times the nmos
-XMtn tbus top plate vss sg13_hv_nmos w=10u l=0.6u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u
-XMtp tbus topn plate vdd sg13_hv_pmos w=28u l=0.5u ng=4 as=5.32p ad=7.42p ps=29.52u pd=44.12u
+XMtn tbus top plate vss sg13_hv_nmos w=10u l=0.6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMtp tbus topn plate vdd sg13_hv_pmos w=28u l=0.5u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u
 
 * storage
 * the island sits on the upper plate, which the lower plate shields from the substrate
@@ -37,16 +37,16 @@ Xc15 tbus bbus bot15 top15 topn15 vdd vss column_cell
 
 * write line to the top bus
 * eight times the cell switch, so the path stays under its 1.5 ns budget
-XMwn wl wr tbus vss sg13_hv_nmos w=80u l=0.6u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-XMwp wl wrn tbus vdd sg13_hv_pmos w=224u l=0.5u ng=16 as=46.76p ad=42.56p ps=258.68u pd=230.08u
+XMwn wl wr tbus vss sg13_hv_nmos w=80u l=0.6u ng=4 as=15.2p ad=21.2p ps=81.52u pd=122.12u
+XMwp wl wrn tbus vdd sg13_hv_pmos w=224u l=0.5u ng=4 as=42.56p ad=59.36p ps=225.52u pd=338.12u
 
 * ref line to the bottom bus
-XMr rl wr bbus vss sg13_hv_nmos w=96u l=0.6u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u
+XMr rl wr bbus vss sg13_hv_nmos w=96u l=0.6u ng=4 as=18.24p ad=25.44p ps=97.52u pd=146.12u
 
 * read amplifier output to the top bus
-XMon out rd tbus vss sg13_hv_nmos w=80u l=0.6u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-XMop out rdn tbus vdd sg13_hv_pmos w=224u l=0.5u ng=16 as=46.76p ad=42.56p ps=258.68u pd=230.08u
+XMon out rd tbus vss sg13_hv_nmos w=80u l=0.6u ng=4 as=15.2p ad=21.2p ps=81.52u pd=122.12u
+XMop out rdn tbus vdd sg13_hv_pmos w=224u l=0.5u ng=4 as=42.56p ad=59.36p ps=225.52u pd=338.12u
 
 * summing node to the bottom bus
-XMs sum rd bbus vss sg13_hv_nmos w=96u l=0.6u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u
+XMs sum rd bbus vss sg13_hv_nmos w=96u l=0.6u ng=4 as=18.24p ad=25.44p ps=97.52u pd=146.12u
 .ends column

@@ -86,24 +86,11 @@ class Mos:
              centre + 0.13)
         return centre
 
-    def gate_below(self):
-        """The same bar under the lower finger ends, for a second feed of long fingers; returns its y."""
-        centre = self.y - 0.4
-        left, right = self.finger(0) - self.l / 2, self.finger(self.ng - 1) + self.l / 2
-        rect(self.cell, "poly", left, self.y - 0.6, right, self.y - 0.1)
-        for index in range(self.ng):
-            x = self.finger(index)
-            rect(self.cell, "cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
-        rect(self.cell, "m1", min(left, self.finger(0) - 0.2), centre - 0.13, max(right, self.finger(self.ng - 1) + 0.2),
-             centre + 0.13)
-        return centre
-
-    def gate_left(self, below=False):
-        """Gate bar on top (or under the row), carried past the left end to a contact there; returns its y."""
-        centre = self.gate_below() if below else self.gate()
+    def gate_left(self):
+        """Gate bar on top, carried past the left end to a contact there; returns its y."""
+        centre = self.gate()
         pin = self.x - 0.6
-        low, high = (centre - 0.2, centre + 0.3) if below else (centre - 0.3, centre + 0.2)
-        rect(self.cell, "poly", pin - 0.25, low, self.finger(0), high)
+        rect(self.cell, "poly", pin - 0.25, self.top + 0.1, self.finger(0), self.top + 0.6)
         rect(self.cell, "cont", pin - 0.08, centre - 0.08, pin + 0.08, centre + 0.08)
         rect(self.cell, "m1", pin - 0.2, centre - 0.13, self.finger(0), centre + 0.13)
         return centre
@@ -134,10 +121,9 @@ def draw_reset():
 
     # reset switch, its outer strips on out, the lone middle strip on the summing node
     switch = Mos(cell, "nmos", 16, 0.6, 2, 4.0, 2.2)
-    load_n = Mos(cell, "nmos", 10, 0.6, 1, 9.0, 2.2)
-    load_p = Mos(cell, "pmos", 10, 0.5, 1, 15.0, 2.2)
-    top = max(device.top for device in (switch, load_n, load_p)) + 2.0
-    rect(cell, "tgo", switch.x - 0.3, 1.3, load_p.x + load_p.width + 0.7, top - 0.7)
+    load_n = Mos(cell, "nmos", 10, 0.6, 2, 9.0, 2.2)
+    load_p = Mos(cell, "pmos", 10, 0.5, 2, 15.0, 2.2)
+    rect(cell, "tgo", switch.x - 0.3, 1.3, load_p.x + load_p.width + 0.7, 11.5)
 
     # substrate ties along the bottom, vss on Metal2
     vss_y = 0.6
@@ -146,14 +132,13 @@ def draw_reset():
     for x in (1.5, 6.5, 11.5):
         via(cell, x, vss_y, "m1", "m2")
 
-    # out on the switch's outer strips and the loads' left strips
+    # out on the outer strips of all three
     out_y = 3.0
-    switch.tap([0, 2], out_y)
-    for device in (load_n, load_p):
-        device.tap([0], out_y)
-    track(cell, "m2", switch.strip(0) - 0.2, load_p.strip(0) + 0.2, out_y)
+    for device in (switch, load_n, load_p):
+        device.tap([0, 2], out_y)
+    track(cell, "m2", switch.strip(0) - 0.2, load_p.strip(2) + 0.2, out_y)
 
-    # the loads' right strips up to the capacitor's top plate
+    # the load's middle strips up to the capacitor's top plate
     load_y = 5.0
     load_n.tap([1], load_y)
     load_p.tap([1], load_y)
@@ -183,30 +168,30 @@ def draw_reset():
     via(cell, 8.0, rst_y, "m1", "m2")
     via(cell, load_n.finger(0), load_rst_y, "m1", "m2")
     rect(cell, "m2", 7.8, load_rst_y - 0.2, load_n.finger(0) + 0.2, load_rst_y + 0.2)
-    column(cell, "m2", 8.0, min(rst_y, load_rst_y) - 0.2, top)
-    via(cell, load_p.finger(0), rstn_y, "m1", "m2")
-    column(cell, "m2", load_p.finger(0), rstn_y, top)
+    column(cell, "m2", 8.0, load_rst_y - 0.2, 12.2)
+    via(cell, load_p.finger(1), rstn_y, "m1", "m2")
+    column(cell, "m2", load_p.finger(1), rstn_y, 12.2)
 
     # pmos well and its tap to vdd
     rect(cell, "nwell", load_p.x - 0.62, load_p.y - 0.62, load_p.x + load_p.width + 2.6, load_p.top + 0.62)
     place(cell, "ntap1", load_p.x + load_p.width + 1.0, load_p.y + 1.8, w="1u", l="0.78u")
     vdd_x = load_p.x + load_p.width + 1.5
     via(cell, vdd_x, load_p.y + 2.19, "m1", "m2")
-    column(cell, "m2", vdd_x, load_p.y + 2.19, top)
+    column(cell, "m2", vdd_x, load_p.y + 2.19, 12.2)
 
     # load capacitor above, its lower plate to vss
-    place(cell, "cmim", 2.0, top + 1.3, w="36.5u", l="36.5u")
-    rect(cell, "tm1", 22.68, load_y - 0.82, 24.32, top + 1.8)
+    place(cell, "cmim", 2.0, 13.5, w="36.5u", l="36.5u")
+    rect(cell, "tm1", 22.68, load_y - 0.82, 24.32, 14.0)
     for x in (34.0, 37.0):
         via(cell, x, vss_y, "m2", "m5")
-        column(cell, "m5", x, vss_y, top + 0.8, 1.0)
+        column(cell, "m5", x, vss_y, 13.0, 1.0)
 
     # ports on the top cell
     label(cell, "m2", "out", switch.strip(2), out_y)
     label(cell, "m2", "inn", 0.2, sum_y)
-    label(cell, "m2", "rst", 8.0, top - 0.2)
-    label(cell, "m2", "rstn", load_p.finger(0), top - 0.2)
-    label(cell, "m2", "vdd", vdd_x, top - 0.2)
+    label(cell, "m2", "rst", 8.0, 12.0)
+    label(cell, "m2", "rstn", load_p.finger(1), 12.0)
+    label(cell, "m2", "vdd", vdd_x, 12.0)
     label(cell, "m2", "vss", 20.0, vss_y)
     return cell
 
@@ -265,28 +250,21 @@ class Wiring:
                        key=lambda item: item[0])
         for _, net, (_, y, metal, channel, choices, optional) in order:
             trunk_y = channel.y(net)
-            low, high = min(y, trunk_y) - 0.35, max(y, trunk_y) + 0.35
-            above = y > trunk_y
+            low, high = min(y, trunk_y) - 0.45, max(y, trunk_y) + 0.45
             for x in choices:
-                near = [other for other in drops if other[2] < high and low < other[3] and abs(other[0] - x) < 0.62]
-                # a drop of the same net from the other side meets this one on the trunk
-                clash = [other for other in near if other[1] != net or abs(other[0] - x) > 1e-6
-                         and (other[4] == above or abs(other[5] - trunk_y) > 1e-6)]
+                clash = [other for other in drops if other[2] < high and low < other[3]
+                         and abs(other[0] - x) < 0.62 and not (other[1] == net and abs(other[0] - x) < 1e-6)]
                 if not clash:
                     break
             else:
                 if optional:
                     continue
                 raise RuntimeError(f"no clear drop for {net} at y {y:.2f}")
-            drops.append((x, net, low, high, above, trunk_y))
+            drops.append((x, net, low, high))
             if metal != "m3":
                 via(cell, x, y, metal, "m3")
             column(cell, "m3", x, min(y, trunk_y) - 0.2, max(y, trunk_y) + 0.2)
-            partner = [other for other in near if other[1] == net and other[4] != above and abs(other[0] - x) > 1e-6]
-            if partner:
-                track(cell, "m3", min(x, partner[0][0]) - 0.2, max(x, partner[0][0]) + 0.2, trunk_y)
-            else:
-                via(cell, x, trunk_y, "m3", "m4")
+            via(cell, x, trunk_y, "m3", "m4")
             trunks.setdefault((net, id(channel)), (channel, []))[1].append(x)
         for net, taps in self.taps.items():
             for x, channel in taps:
@@ -303,11 +281,11 @@ class Wiring:
 
 
 class Row:
-    """Transistors side by side, each terminal strapped over the active at the end that faces its channel.
+    """Transistors side by side, sources strapped low and drains high over the active.
 
     A device either stands alone, its gate contacted left of it, or abuts the one before on a shared
     source strip, its gate then contacted over its first finger. Every terminal drops to the channel
-    above the row unless it is listed in `down`.
+    above the row unless it is listed in `down`; an abutted row must send its strips down.
     """
 
     def __init__(self, cell, wiring, kind, y, x=0.0):
@@ -342,26 +320,15 @@ class Row:
     def finish(self, below, above):
         for device in self.devices:
             nets = device.nets
-            taps = {"source": self.y + min(0.5, device.height / 2)}
-            taps["drain"] = taps["source"] if device.ng == 1 else self.y + 1.6
-            if device.height > 4.0 and len(set(nets.values())) > 1:
-                # long fingers are strapped at the end that faces their channel, to keep the drops short
-                ends = {}
-                for terminal in ("source", "drain"):
-                    upward = terminal not in device.down
-                    offset = 0.5 if device.ng == 1 or upward not in ends.values() else 1.6
-                    ends[terminal] = upward
-                    taps[terminal] = device.top - offset if upward else self.y + offset
-            for strips, terminal, y in ((device.sources(), "source", taps["source"]),
-                                        (device.drains(), "drain", taps["drain"])):
+            source_y = self.y + min(0.5, device.height / 2)
+            drain_y = source_y if device.ng == 1 else self.y + 1.6
+            for strips, terminal, y in ((device.sources(), "source", source_y), (device.drains(), "drain", drain_y)):
                 device.tap(strips, y)
                 if len(strips) > 1:
                     track(self.cell, "m2", device.strip(strips[0]) - 0.2, device.strip(strips[-1]) + 0.2, y)
                 channel = below if terminal in device.down else above
                 self.wiring.pin(nets[terminal], [device.strip(index) for index in strips], y, "m2", channel)
             channel = below if "gate" in device.down else above
-            if getattr(device, "fed", False):
-                continue
             if len(set(nets.values())) == 1:
                 # a dummy: its gate bar runs on over its outer strip, so it needs no pin of its own
                 bar = device.gate()
@@ -373,10 +340,7 @@ class Row:
                 fingers = [device.finger(index) for index in range(device.ng)]
                 self.wiring.pin(nets["gate"], fingers, device.gate(), "m1", channel)
             else:
-                # a long finger whose gate runs down is contacted at its lower end
-                below_bar = "gate" in device.down and device.height > 4.0
-                fingers = [device.finger(index) for index in range(device.ng)]
-                self.wiring.pin(nets["gate"], [device.x - 0.6] + fingers, device.gate_left(below_bar), "m1", channel)
+                self.wiring.pin(nets["gate"], device.x - 0.6, device.gate_left(), "m1", channel)
 
         # one oxide and implant region over the whole row
         left, right = self.x0 - 0.9, self.right + 0.4
@@ -385,70 +349,17 @@ class Row:
             rect(self.cell, "psd", left, self.y - 0.4, right, self.top + 0.4)
 
 
-def well_tie(cell, wiring, row, net, channel, left=None, right=None, drop=0.0, sides=()):
-    """An n-well over part of a pmos row with a tap strip along its lower edge, tied down to the channel below.
-
-    `drop` lowers the tap and the well's edge, to leave room for tracks under the row. A tall row also
-    gets a tap strip up each of the listed sides, because every part of its p+ active must lie within
-    20 um of a tie (LU.a).
-    """
+def well_tie(cell, wiring, row, net, channel, left=None, right=None):
+    """An n-well over part of a pmos row with a tap strip along its lower edge, tied down to the channel below."""
     left = row.x0 if left is None else left
     right = row.right if right is None else right
     top = max(device.top for device in row.devices if left <= device.x < right)
-    tap_y = row.y - 1.95 - drop
-    # the taps lie 1.3 um inside the well, so that their buried layer falls within the one the well makes
-    tap_left, tap_right = left + 0.8, right - 0.8
-    if "left" in sides:
-        tap_left = left - 2.4
-    if "right" in sides:
-        tap_right = right + 2.4
-    rect(cell, "nwell", min(left - 0.62, tap_left - 1.3), row.y - 3.3 - drop, max(right + 0.62, tap_right + 1.3),
-         top + 0.62)
-    place(cell, "ntap1", tap_left, tap_y, w=f"{tap_right - tap_left:.2f}u", l="0.78u")
-    bottom = tap_y + 1.08
-    for side in sides:
-        x = tap_left if side == "left" else tap_right - 1.0
-        place(cell, "ntap1", x, bottom, w="1u", l=f"{top - 0.7 - bottom:.2f}u")
-        rect(cell, "m1", x + 0.18, tap_y + 0.5, x + 0.82, bottom + 0.3)
-    for xs in wiring.free(channel, tap_left + 0.5, tap_right - 0.5):
+    # the tap lies 1.3 um inside the well, so that its buried layer falls within the one the well makes
+    rect(cell, "nwell", left - 0.62, row.y - 3.3, right + 0.62, top + 0.62)
+    tap_y = row.y - 1.95
+    place(cell, "ntap1", left + 0.8, tap_y, w=f"{right - left - 1.6}u", l="0.78u")
+    for xs in wiring.free(channel, left + 1.3, right - 1.3):
         wiring.pin(net, xs, tap_y + 0.39, "m1", channel, optional=True)
-
-
-def pair_gates(cell, wiring, devices, channel):
-    """Both ends of long abutted fingers fed, each gate net on its own Metal2 track under the row and over it.
-
-    The tracks of a net meet on a Metal3 column left of the row's well, which drops to the net's trunk in
-    the channel below. A vss column runs outside the columns.
-    """
-    nets = []
-    for device in devices:
-        device.fed = True
-        if device.nets["gate"] not in nets:
-            nets.append(device.nets["gate"])
-    row_y, top = devices[0].y, devices[0].top
-    below = {net: row_y - 0.4 - 0.8 * index for index, net in enumerate(nets)}
-    above = {net: top + 0.4 + 0.8 * index for index, net in enumerate(nets)}
-    for device in devices:
-        for bar, tracks in ((device.gate_below(), below), (device.gate(), above)):
-            track_y = tracks[device.nets["gate"]]
-            for index in range(device.ng):
-                x = device.finger(index)
-                if abs(track_y - bar) > 1e-6:
-                    rect(cell, "m1", x - 0.13, min(bar, track_y), x + 0.13, max(bar, track_y))
-                via(cell, x, track_y, "m1", "m2")
-    # clear of the well's side tap, which reaches 3.7 um left of the row
-    left = min(device.x for device in devices) - 5.3
-    right = max(device.finger(device.ng - 1) for device in devices) + 0.2
-    for index, net in enumerate(nets):
-        x = left - 0.8 * index
-        for y in (below[net], above[net]):
-            track(cell, "m2", x - 0.2, right, y)
-        via(cell, x, above[net], "m2", "m3")
-        column(cell, "m3", x, below[net], above[net])
-        wiring.pin(net, x, below[net], "m2", channel)
-    shield = left - 0.8 * len(nets)
-    column(cell, "m3", shield, min(below.values()) - 0.2, max(above.values()) + 0.2)
-    wiring.pin("vss", shield, min(below.values()) - 0.2, "m3", channel)
 
 
 def substrate_tie(cell, wiring, row, channel):
@@ -477,6 +388,7 @@ def draw_core():
     cell = layout.create_cell("read_amp_core")
     wiring = Wiring(cell)
     down = ("source", "drain", "gate")
+    strips = ("source", "drain")
 
     def channel(base, nets):
         lane = Channel(base)
@@ -484,83 +396,96 @@ def draw_core():
             lane.y(net)
         return lane
 
-    low = channel(0.0, ["vss"])
+    bottom = channel(0.0, ["vss"])
 
-    # bias row: sink bias leg, regulator load, cascode biases, limit and reference mirror
-    bias = Row(cell, wiring, "nmos", low.top + 3.0)
-    source = ("source",)
-    bias.add(20, 0.5, 1, "bias_n_low", "bias_n", "cascode_n")
-    bias.add(32, 1, 1, "vss", "bias_n_low", "bias_n", source)
-    bias.add(8, 2, 1, "vss", "regulator_mirror", "regulator_mirror", source)
-    bias.add(8, 2, 1, "vss", "cascode_reg", "regulator_mirror", source)
-    bias.add(2.6, 1.5, 1, "vss", "cascode_n", "cascode_n", source)
-    bias.add(40, 1, 1, "cascode_n", "limit_gate", "limit_gate")
-    bias.add(20, 1, 1, "cascode_reg", "vdd", "limit_gate")
-    bias.add(14, 1, 1, "vss", "ib", "ib", source)
-    bias.add(14, 1, 1, "vss", "bias_p", "ib", source)
-    bias.add(14, 1, 1, "vss", "cascode_p", "ib", source)
-    # nets reached only from below lie low, nets reached from both sides in the middle, the rest high;
-    # the summing node's trunk runs next to the pair with a vss trunk beside it
-    inputs = channel(bias.top + 1.2, ["ib", "cascode_p", "limit_gate", "bias_n", "cascode_n", "cascode_reg", "vdd",
-                                      "bias_p", "bias_n_low", "regulator_mirror", "regulator_tail", "tail", "inp",
-                                      "vss", "inn"])
-    bias.finish(low, inputs)
-    substrate_tie(cell, wiring, bias, low)
-
-    # input pair ABBA in two-finger units, four 100 um fingers a side fed at both ends, in its own well at
-    # the tail and abutted on shared tail strips; the tail and the regulator's pair beside it in a well at vdd
-    pair = Row(cell, wiring, "pmos", inputs.top + 4.0)
-    pair.dummy(100, 0.5, "tail")
+    # fold row: sinks ABBAABBA and nmos cascodes ABBA between dummies, and the clamps with their mirrors
+    fold = Row(cell, wiring, "nmos", 4.6)
+    fold.dummy(16, 1, "vss")
+    for side in "ABBAABBA":
+        fold.add(64, 1, 4, "vss", "fold_left" if side == "A" else "fold_right", "bias_n")
+    fold.dummy(16, 1, "vss")
+    fold.add(16, 1, 1, "vss", "fold_left", "fold_left")
+    fold.add(128, 1, 8, "vss", "out", "fold_left")
+    fold.add(16, 1, 1, "vss", "fold_right", "fold_right")
+    fold.add(32, 1, 2, "vss", "boost_p", "fold_right")
+    fold.dummy(10, 0.5, "vss")
     for side in "ABBA":
         if side == "A":
-            pair.add(200, 0.5, 2, "tail", "fold_left", "inp", abut=True)
+            fold.add(20, 0.5, 2, "fold_left", "mirror", "cascode_n")
         else:
-            pair.add(200, 0.5, 2, "tail", "fold_right", "inn", abut=True)
-    pair.dummy(100, 0.5, "tail", abut=True)
+            fold.add(20, 0.5, 2, "fold_right", "out", "cascode_reg")
+    fold.dummy(10, 0.5, "vss")
+    # nets reached only from below lie low, nets reached from both sides in the middle, the rest high
+    folds = channel(fold.top + 1.2, ["vss", "bias_n", "cascode_n", "out", "mirror", "boost_p", "fold_left",
+                                     "fold_right", "cascode_reg", "regulator_tail", "tail", "vdd"])
+    fold.finish(bottom, folds)
+    place(cell, "ptap1", fold.x0, 2.2, w=f"{fold.right - fold.x0}u", l="0.78u")
+    for xs in wiring.free(bottom, fold.x0 + 0.5, fold.right - 0.5):
+        wiring.pin("vss", xs, 2.59, "m1", bottom, optional=True)
+
+    # input pair, common centroid in its own well at the tail and abutted on shared tail strips;
+    # the regulator's pair and tail beside it in a well at vdd
+    pair = Row(cell, wiring, "pmos", folds.top + 3.2)
+    pair.dummy(10, 0.5, "tail", strips)
+    for side in "ABBA" * 5:
+        if side == "A":
+            pair.add(40, 0.5, 4, "tail", "fold_left", "inp", strips, abut=True)
+        else:
+            pair.add(40, 0.5, 4, "tail", "fold_right", "inn", strips, abut=True)
+    pair.dummy(10, 0.5, "tail", strips, abut=True)
     pair_end = pair.right
     pair.x += 2.5
     regulator_left = pair.x
-    pair.add(200, 2, 2, "vdd", "tail", "bias_p", ("source", "gate"))
-    pair.add(20, 2, 1, "vdd", "regulator_tail", "bias_p", down)
-    pair.add(8, 1, 1, "regulator_tail", "regulator_mirror", "bias_n_low", down)
-    pair.add(8, 1, 1, "regulator_tail", "cascode_reg", "fold_right", source)
-    folds = channel(pair.top + 1.2, ["tail", "fold_left", "fold_right", "cascode_reg", "cascode_n", "vss"])
-    pair_gates(cell, wiring, pair.devices[1:5], inputs)
-    pair.finish(inputs, folds)
-    well_tie(cell, wiring, pair, "tail", inputs, right=pair_end, drop=0.8, sides=("left",))
-    well_tie(cell, wiring, pair, "vdd", inputs, left=regulator_left, drop=0.8, sides=("right",))
+    pair.add(20, 2, 2, "vdd", "regulator_tail", "bias_p", ("drain",))
+    pair.add(8, 1, 1, "regulator_tail", "regulator_mirror", "bias_n_low", ("source",))
+    pair.add(8, 1, 1, "regulator_tail", "cascode_reg", "fold_right", down)
+
+    # the summing node's trunk runs next to the row with a vss trunk over it
+    inputs = channel(pair.top + 1.2, ["inn", "vss", "inp", "vdd", "bias_p", "regulator_mirror", "bias_n_low",
+                                      "bias_n", "cascode_n", "cascode_reg"])
+    pair.finish(folds, inputs)
+    well_tie(cell, wiring, pair, "tail", folds, right=pair_end)
+    well_tie(cell, wiring, pair, "vdd", folds, left=regulator_left)
     inn = [pin[0] for pin in wiring.pins["inn"]]
     wiring.tap("vss", min(inn) - 1.0, inputs)
     wiring.tap("vss", max(inn) + 1.0, inputs)
 
-    # fold row: sinks in two-finger units on shared drains, ABBA BAAB, so that each side has one finger at
-    # an end of the run and needs no dummy; then the clamps with their mirrors and the nmos cascodes
-    fold = Row(cell, wiring, "nmos", folds.top + 3.0)
-    strips = ("source", "drain")
-    for index, side in enumerate("ABBABAAB"):
-        fold.add(64, 1, 2, "vss", "fold_left" if side == "A" else "fold_right", "bias_n", strips, abut=index > 0)
-    fold.add(16, 1, 1, "vss", "fold_left", "fold_left", down)
-    fold.add(128, 1, 1, "vss", "out", "fold_left", ("source", "gate"))
-    fold.add(16, 1, 1, "vss", "fold_right", "fold_right", down)
-    fold.add(32, 1, 1, "vss", "boost_p", "fold_right", ("source", "gate"))
-    fold.add(40, 0.5, 1, "fold_left", "mirror", "cascode_n", ("source", "gate"))
-    fold.add(40, 0.5, 1, "fold_right", "out", "cascode_reg", ("source", "gate"))
-    mirrors = channel(fold.top + 1.2, ["bias_n", "boost_p", "mirror", "out", "top_left", "top_right", "cascode_p",
-                                       "vdd", "bias_p"])
-    fold.finish(folds, mirrors)
-    substrate_tie(cell, wiring, fold, folds)
+    # bias row: sink bias leg, regulator load, cascode biases, limit and reference mirror
+    bias = Row(cell, wiring, "nmos", inputs.top + 3.0)
+    bias.add(20, 0.5, 2, "bias_n_low", "bias_n", "cascode_n", down)
+    bias.add(32, 1, 2, "vss", "bias_n_low", "bias_n", down)
+    bias.add(8, 2, 1, "vss", "regulator_mirror", "regulator_mirror", down)
+    bias.add(8, 2, 1, "vss", "cascode_reg", "regulator_mirror", down)
+    bias.add(2.6, 1.5, 1, "vss", "cascode_n", "cascode_n", down)
+    bias.add(40, 1, 4, "cascode_n", "limit_gate", "limit_gate", ("source",))
+    bias.add(20, 1, 2, "cascode_reg", "vdd", "limit_gate", ("source",))
+    bias.add(14, 1, 1, "vss", "ib", "ib", ("source",))
+    bias.add(14, 1, 1, "vss", "bias_p", "ib", ("source",))
+    bias.add(14, 1, 1, "vss", "cascode_p", "ib", ("source",))
+    biases = channel(bias.top + 1.2, ["limit_gate", "ib", "bias_p", "cascode_p", "vdd", "tail", "boost_p",
+                                      "out", "mirror", "top_left", "top_right"])
+    bias.finish(inputs, biases)
+    substrate_tie(cell, wiring, bias, inputs)
 
-    # mirror row: the tops side by side, the pmos cascodes, the upward boost with its diode and keeper
-    mirror = Row(cell, wiring, "pmos", mirrors.top + 3.2)
-    mirror.add(40, 0.5, 1, "vdd", "top_left", "mirror", down)
-    mirror.add(40, 0.5, 1, "vdd", "top_right", "mirror", down)
-    mirror.add(40, 1, 1, "top_left", "mirror", "cascode_p", down)
-    mirror.add(40, 1, 1, "top_right", "out", "cascode_p", down)
-    mirror.add(120, 0.5, 1, "vdd", "out", "boost_p", down)
+    # mirror row: tops and pmos cascodes interleaved ABBA between dummies, the upward boost and the tail
+    mirror = Row(cell, wiring, "pmos", biases.top + 3.2)
+    mirror.dummy(10, 0.5, "vdd", down)
+    for side in "ABBA":
+        mirror.add(20, 0.5, 2, "vdd", "top_left" if side == "A" else "top_right", "mirror", down)
+    mirror.dummy(10, 0.5, "vdd", down)
+    mirror.dummy(10, 1, "vdd", down)
+    for side in "ABBA":
+        if side == "A":
+            mirror.add(20, 1, 2, "top_left", "mirror", "cascode_p", down)
+        else:
+            mirror.add(20, 1, 2, "top_right", "out", "cascode_p", down)
+    mirror.dummy(10, 1, "vdd", down)
+    mirror.add(120, 0.5, 6, "vdd", "out", "boost_p", down)
     mirror.add(16, 0.5, 1, "vdd", "boost_p", "boost_p", down)
     mirror.add(2, 2, 1, "vdd", "boost_p", "bias_p", down)
-    mirror.finish(mirrors, None)
-    well_tie(cell, wiring, mirror, "vdd", mirrors, sides=("left", "right"))
+    mirror.add(200, 2, 20, "vdd", "tail", "bias_p", down)
+    mirror.finish(biases, None)
+    well_tie(cell, wiring, mirror, "vdd", biases)
 
     # pmos bias row
     sourced = channel(mirror.top + 1.2, ["vdd", "bias_p", "cascode_n", "bias_n", "cascode_p", "limit_gate"])
@@ -575,9 +500,9 @@ def draw_core():
     rect(cell, "nwell", mirror.x0 - 0.62, mirror.top, max(mirror.right, sources.right) + 0.62, sources.y - 2.0)
 
     # decoupling and regulator capacitors right of the rows
-    right = max(row.right for row in (fold, pair, bias, mirror, sources)) + 6.0
-    end = capacitor(cell, wiring, 36.5, right, inputs, "bias_n", "vss")
-    end = capacitor(cell, wiring, 10, end + 6.0, inputs, "cascode_reg", "vss")
+    right = max(row.right for row in (fold, pair, bias, mirror, sources)) + 4.0
+    capacitor(cell, wiring, 36.5, right, folds, "bias_n", "vss", bottom)
+    end = capacitor(cell, wiring, 10, right, inputs, "cascode_reg", "vss")
     capacitor(cell, wiring, 14.1, end + 6.0, inputs, "cascode_n", "vss")
     end = capacitor(cell, wiring, 14.1, right, sourced, "vdd", "bias_p")
     capacitor(cell, wiring, 14.1, end + 6.0, sourced, "vdd", "cascode_p")
@@ -591,7 +516,7 @@ def draw_core():
             continue
         xs = sorted(pin[0] for pin in wiring.pins[net])
         x = xs[len(xs) // 2] if net not in ports else -2.0
-        while any(abs(x - other) < 2.0 for other in joiners.values()):
+        while any(abs(x - other) < 1.0 for other in joiners.values()):
             x -= 0.5
         joiners[net] = x
     wiring.draw(joiners)

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all lock sequencer trigger-pulse channel test pytest signoff pending clean tolerance crossings inl-mismatch write-buffer-runs
+.PHONY: all lock sequencer trigger-pulse channel test pytest signoff pending clean tolerance crossings inl-mismatch write-buffer-runs merged
 
 all: sequencer
 
@@ -24,7 +24,7 @@ trigger-pulse: $(BUILD)/trigger_pulse.vvp
 	vvp -n $<
 
 # the whole channel at typical, and the frozen record read back
-channel: sequencer
+channel: sequencer merged
 	signoff sim signoff/cairn.toml channel --corner tt
 	$(PYTHON) -m measure.show build/signoff/cairn.sim.channel/spec/channel/tt/record.txt
 
@@ -72,7 +72,7 @@ read-amp-runs: layout-read-amp
 # the figures go to build/tolerance/ and the README records them
 TOLERANCE_RUNS ?= inl:fs_hot pedestal:ff_hot step:ff_hot droop:tt reread:sf_cold
 
-tolerance: sequencer layout-column layout-read-amp
+tolerance: sequencer merged
 	mkdir -p $(BUILD)/tolerance
 	sed 's/reltol=1e-3/reltol=1e-4/' signoff/cairn.toml > $(BUILD)/tolerance/fine.toml
 	status=0; : > $(BUILD)/tolerance/figures.txt; \
@@ -90,7 +90,7 @@ tolerance: sequencer layout-column layout-read-amp
 # the passives are taken against the transistors in two corners of this target's own
 CROSSING_BENCHES ?= write_buffer_loop ref_buffer_loop read_amp_loop read_amp_gain write_path write_timing
 
-crossings: sequencer layout-column layout-read-amp
+crossings: sequencer merged
 	mkdir -p $(BUILD)/crossings
 	{ cat signoff/cairn.toml; \
 	  printf '\n[[corner]]\nname = "ss_passives_fast"\nprocess = "ss"\nvdd = 3.0\ntemp = -40\nres = "bcs"\ncap = "bcs"\nhbt = "bcs"\nparams = { vdd_logic = 1.08 }\n'; \
@@ -108,7 +108,7 @@ crossings: sequencer layout-column layout-read-amp
 # at 3.6 V, and the reset switch's lead over the bottom switch at the start of a read, every corner
 .PHONY: select-path
 
-select-path: layout-column layout-read-amp
+select-path: merged
 	mkdir -p $(BUILD)/select_path
 	{ cat signoff/cairn.toml; \
 	  printf '\n[[bench]]\nname = "select_voltages"\ndeck = "benches/select_voltages.sp"\n'; \
@@ -126,7 +126,7 @@ select-path: layout-column layout-read-amp
 
 # the write buffer's block benches, outside CI: the write line's settling after a cell closes on a
 # 1.8 V step, and the offsets at both ends of the range with the step where the pairs hand over
-write-buffer-runs: sequencer layout-column layout-read-amp
+write-buffer-runs: sequencer merged
 	mkdir -p $(BUILD)/write_buffer_runs
 	{ cat signoff/cairn.toml; \
 	  printf '\n[[bench]]\nname = "write_line_settle"\ndeck = "benches/write_line_settle.sp"\n'; \
@@ -141,7 +141,7 @@ write-buffer-runs: sequencer layout-column layout-read-amp
 	done; cat $(BUILD)/write_buffer_runs/figures.txt; exit $$status
 
 # INL under five mismatch seeds at the typical corner and both extremes, outside CI
-inl-mismatch: sequencer layout-column layout-read-amp
+inl-mismatch: sequencer merged
 	mkdir -p $(BUILD)/inl_mismatch
 	status=0; : > $(BUILD)/inl_mismatch/figures.txt; \
 	for corner in tt ss_cold ff_hot; do \
@@ -149,8 +149,16 @@ inl-mismatch: sequencer layout-column layout-read-amp
 	    --out $(BUILD)/inl_mismatch/$$corner >> $(BUILD)/inl_mismatch/figures.txt 2>&1 || status=1; \
 	done; cat $(BUILD)/inl_mismatch/figures.txt; exit $$status
 
+# the drawn blocks' extracted netlists with their parallel fingers merged, which signoff/cairn.toml simulates
+merged: layout-column layout-read-amp
+	signoff extract signoff/column.toml column --to $(BUILD)/magic
+	signoff extract signoff/read_amp.toml read_amp_core read_amp_reset --to $(BUILD)/magic
+	for cell in column read_amp_core read_amp_reset; do \
+	  $(PYTHON) layout/merge.py $(BUILD)/magic/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
+	done
+
 # every configuration, then the open items whatever the verdict
-signoff: sequencer layout-column layout-read-amp
+signoff: sequencer merged
 	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -53,13 +53,15 @@ Xcol wl rl out sum
 + top0 top1 top2 top3 top4 top5 top6 top7 top8 top9 top10 top11 top12 top13 top14 top15
 + topn0 topn1 topn2 topn3 topn4 topn5 topn6 topn7 topn8 topn9 topn10 topn11 topn12 topn13 topn14 topn15
 + wr wrn rd rdn vdd 0 column
-.ic v(xcol.xc0.plate)=1.4 v(xcol.xc0.island)=1.0
+* a held 0.5 V cell rests with its island near 0.8 V, where its bottom switch turns on earliest
+.ic v(xcol.xc0.plate)=0.3 v(xcol.xc0.island)=0.8
 
 .tran 50p 12n
 
-* reset switch off once its gate is at the summing node's 1.0 V; bottom switch on from 0.5 V above it
+* reset switch off once its gate is at the summing node's 1.0 V. The bottom switch passes 1 uA from
+* about 0.65 V above its island at ff_hot and more at the other corners, so 0.4 V above it counts as on.
 .meas tran reset_off when v(rst)=1.0 fall=1
-.meas tran bottom_on when v(bot0)=1.5 rise=1
+.meas tran bottom_on when v(bot0)=1.2 rise=1
 .meas tran reset_lead_ns param='(bottom_on-reset_off)*1e9'
 
 * the same at half swing

@@ -124,6 +124,22 @@ select-path: merged
 	    --out $(BUILD)/select_path/read-$$corner >> $(BUILD)/select_path/figures.txt 2>&1 || status=1; \
 	done; cat $(BUILD)/select_path/figures.txt; exit $$status
 
+# the largest |Vgs|, |Vgd| and |Vds| of every block's devices at 3.6 V through a short write and read,
+# once, outside CI; each figure's device and instant are in the post script's lines after the figures
+.PHONY: device-voltages
+
+device-voltages: sequencer merged
+	mkdir -p $(BUILD)/device_voltages
+	{ cat signoff/cairn.toml; \
+	  printf '\n[[bench]]\nname = "device_voltages"\ndeck = "benches/device_voltages.sp"\npost = "python3 -m measure.voltages"\n'; \
+	} > $(BUILD)/device_voltages/cairn.toml
+	status=0; : > $(BUILD)/device_voltages/figures.txt; \
+	for corner in sf_cold ff_hot; do \
+	  signoff sim $(BUILD)/device_voltages/cairn.toml device_voltages --corner $$corner -j 1 \
+	    --out $(BUILD)/device_voltages/$$corner >> $(BUILD)/device_voltages/figures.txt 2>&1 || status=1; \
+	  cat $(BUILD)/device_voltages/$$corner/spec/device_voltages/$$corner/post.log >> $(BUILD)/device_voltages/figures.txt || status=1; \
+	done; cat $(BUILD)/device_voltages/figures.txt; exit $$status
+
 # the write buffer's block benches, outside CI: the write line's settling after a cell closes on a
 # 1.8 V step, and the offsets at both ends of the range with the step where the pairs hand over
 write-buffer-runs: sequencer merged

@@ -12,7 +12,7 @@ On read, the cell's bottom plate goes to the summing node of a folded-cascode re
 
 Only the island's charge is read. Charge left on the top plate by the top gate, and the top plate's leakage, never reach the output.
 
-The sequencer is synthesisable SystemVerilog at vdd_logic. Its outputs reach 20 level shifters through kit sg13g2_buf_2 cells. A delay chain turns each select into the cell's three gate lines.
+The sequencer is synthesisable SystemVerilog at vdd_logic. Each select leaves it through a kit sg13g2_inv_2 into a delay cell, which shifts it to vdd and turns it into the cell's three gate lines. wr, rd, rst and topen pass level shifters of their own.
 
 Blocks
 ------
@@ -25,22 +25,22 @@ Blocks
      - Contents
    * - Write-line buffer
      - analog/write_buffer.spice
-     - Complementary NMOS and PMOS input pairs of about 150 um2 a device, folded-cascode summing stage, class-AB output, cascode compensation, 1.0 pF to each folding node
+     - Complementary NMOS and PMOS input pairs of about 150 um2 a device with a clamp on each tail, folded-cascode summing stage, class-AB output. Two 0.79 pF Miller caps return through the cascodes to the folding nodes, each through a series transistor held in triode
    * - Reference-line buffer
      - analog/ref_buffer.spice
      - 10 pF cap_cmim input filter, PMOS input pair, NMOS output with a current-source load, 0.73 pF Miller compensation with a series NMOS
    * - Column
      - analog/column.spice
-     - 16 cells (top gate 10 um NMOS and 28 um PMOS, 1 pF cap_cmim, bottom NMOS 12 um) and four global switches eight times the cell's
+     - 16 cells (top gate 10 um NMOS and 28 um PMOS, 1 pF cap_cmim, bottom NMOS 12 um) and four global switches eight times the cell's. Drawn, with a dummy cell at each end
    * - Read amplifier
      - analog/read_amp.spice
-     - Folded cascode with a 400 um PMOS input pair, fold-node clamps mirrored to the output for slew, 16 um NMOS reset switch, 2 pF load switched in during reset
+     - Folded cascode with a 400 um PMOS input pair, a regulated output cascode, fold-node clamps mirrored to the output for slew, 16 um NMOS reset switch, 2 pF load switched in during reset. Drawn as read_amp_core and read_amp_reset
    * - Delay chain
      - analog/delay_chain.spice
-     - 16 cells, each a current-starved inverter on a shared 40 uA sink, a NOR for the bottom gate and a NAND and two inverters for the top gates
+     - 16 cells, each a level shifter driven at its source from vdd_logic, a 42 uA starved pull-up that closes the bottom gate slowly, a 24 um NMOS from the logic that opens it, and a NAND with topen and two inverters for the top gates
    * - Level shifter
      - analog/level_shifter.spice
-     - Cross-coupled core with one input NMOS driven at its source by the logic buffer, and an inverter on each side
+     - Cross-coupled core with one input NMOS driven at its source by the logic driver, and an inverter on each side. Used for wr, rd, rst and topen
    * - Sequencer
      - rtl/sequencer.sv
      - One clock, all outputs registered, trigger capture flip-flop ahead of a two-flop synchroniser
@@ -89,10 +89,10 @@ Ports
      - Slots written after the trigger's rising edge, its two synchroniser slots included, 2 to 15 (lower values act as 2)
    * - read_div[4:0]
      - in
-     - Clock cycles a read slot, 10 to 31 (25 gives 2 MHz, 10 gives 5 MHz)
+     - Clock cycles a read slot, 10 to 31 (25 gives 2 MHz, 10 gives 5 MHz). It may change while no read slot runs
    * - read_count[4:0]
      - in
-     - Cells read for each read request, 1 to 16
+     - Cells read for each read request, 1 to 16. It may change while no read slot runs
    * - adc_sample
      - out
      - High while the ADC may track. The ADC must hold within 15 ns of its falling edge.

@@ -67,3 +67,42 @@ Each failure met while building the channel, with its cause and its fix. The run
    * - The ref buffer's phase margin was 44.97 degrees at ff_hot in the first full sign-off run.
      - The larger column switches added load on the ref line after the buffer was compensated.
      - Miller cap from 0.6 to 0.73 pF. The margin is then at least 51.5 degrees at every corner, and the ref line's settling error at fs_hot is 0.05 mV (bench ref_buffer_settle).
+   * - Reads at ff_hot with no mismatch put cells 2, 5 and 13 about 3 mV above the other 13 (pedestal bench), and the droop figure was not monotonic in hold time.
+     - Reads were taken on adc_sample's falling edge on the record's 0.5 ns grid, inside the ADC switch's 15 mV kick whenever the edge fell just before a grid point. The droop bench compared different cells, whose pedestals differ.
+     - Reads are taken 1 ns before adc_sample falls. The droop bench writes the same cells again before each hold.
+   * - With the clock made in the event-driven domain, channel runs stopped with a time reversal in Icarus at three clock edges of the reread bench.
+     - The solver stepped past a clock edge, the co-simulated sequencer ran to it, and the solver then rejected the step. Icarus cannot go back.
+     - The bench clock also drives a dac_bridge into a resistor, whose breakpoints land the solver on every clock edge.
+   * - The step bench's post script rejected its record at ss_cold, where cell 0 took part of the step.
+     - The step started 1 ns after the clock edge, and at ss_cold cell 0's bottom switch opens 1.2 ns after it.
+     - The step starts 2 ns after the edge.
+   * - The write buffer left the cell 1.5 mV off after a 1.8 V step at tt (block bench write_line_settle).
+     - When an input pair switched off, its tail swung to a rail and drove the tail source into triode, which dumped charge into the high-impedance, heavily bypassed bias lines. They recovered over about 50 ns. With ideal bias sources the error was 0.00 mV.
+     - Tail clamps that take each pair's current when the input leaves its range. The error is 0.28 to 0.48 mV at every corner.
+   * - At ff_hot an overshoot swung the write line by 13 mV for a long time.
+     - The NMOS device of the mirror-side floating branch carried 219 of 242 uA, so the branch's cascode collapsed in an overshoot.
+     - A weak NMOS and a wide PMOS in that branch, with a bias leg of their own, and more current in the top folding sources.
+   * - Drift on the write buffer's cascode gates showed up as an output error.
+     - The compensation caps return to the folding nodes, so a drifting cascode gate becomes an error current of the cap times its rate.
+     - Larger bypass caps on the cascode and class-AB bias lines.
+   * - The write buffer's phase margin was limited by the first stage's lag and by gm doubling where both pairs conduct.
+     - The long 150 um2 input devices and the bottom mirror add about 22 degrees of lag at 100 MHz.
+     - A series device in each Miller branch, whose zero cancels most of the lag, and the tail clamps, which limit the gm rise to about 1.3 times.
+   * - Triode series devices sized for the poly resistor's value at tt left the cell 0.58 mV off after a falling step at fs_hot.
+     - A triode device's resistance rises to about 0.9 kOhm at fs_hot (hot, 3.0 V), against a nearly constant poly resistor.
+     - The PMOS series device widened to 24 um. Too much series resistance (7.2 um) had made the loop gain cross 0 dB again above the crossover at fs_hot.
+   * - The read amplifier's gain was 57.7 to 61.8 dB at 0.5 V out and 66.8 to 69.2 dB at 2.3 V.
+     - The sinks sat only 0.03 to 0.05 V above saturation, so their gm/gds was 21 to 25, and the NMOS side set the output conductance at both ends. The kit's hv NMOS reaches only 45 to 110 in gm/gds at 0.25 V, so resizing alone gave 73 dB only with cascodes that cut the margin to 37 degrees.
+     - A regulated output cascode. The gain is 75.7 to 89.6 dB at every corner.
+   * - The regulated cascode first cost 8 to 15 degrees of margin, and overshot by 17 mV after the ADC kick.
+     - Its regulator took fold_left, which carries the signal, as its reference, and it rails while fold_right sits in its clamp.
+     - The regulator takes a replica of the sink bias as its reference, with 0.15 pF on its output, and a limit holds its output near the cascode bias.
+   * - The extracted read amplifier had 216 devices, and the extracted column 240, against 47 and 70 in the schematics.
+     - The extraction keeps each finger as a device of its own, and every device costs about 8 us in each Newton iteration of every channel run.
+     - Both blocks drawn with few, wide fingers. With sink fingers of 128 um the margin fell to 52 degrees, because the kit's NMOS current per um falls with finger width and starved the fold cascodes, so the sinks use 32 um fingers, as wide as their diode's.
+   * - The first merged select cell raised reread at tt from 3.96 to 6.27 mV.
+     - rst went through an inverter onto the shifter's slowest edge, and the bottom gate reached 1.5 V before the reset switch was off.
+     - rst keeps a kit buffer, and the bottom gate ramps at 42 uA, which leaves 0.90 to 1.21 ns between them at every corner.
+   * - Opening the top gate's PMOS half first added a gain error of about 1 mV/V to the reads and raised reread to 2.84 mV.
+     - The order in which the gate's halves release their charge onto the plate and the top bus. The exact path was not isolated.
+     - The NAND drives top and top drives topn, so the NMOS half opens first.

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all lock sequencer trigger-pulse channel test pytest signoff pending clean tolerance crossings inl-mismatch write-buffer-runs merged
+.PHONY: all lock sequencer trigger-pulse channel test pytest signoff pending clean tolerance crossings inl-mismatch write-buffer-runs merged bench-cpu
 
 all: sequencer
 
@@ -70,7 +70,7 @@ read-amp-runs: layout-read-amp
 
 # each accuracy bench at its worst corner, at the configuration's tolerances and at reltol 1e-4;
 # the figures go to build/tolerance/ and the README records them
-TOLERANCE_RUNS ?= inl:fs_hot pedestal:ff_hot step:ff_hot droop:tt reread:sf_cold
+TOLERANCE_RUNS ?= inl:ff_hot pedestal:ff_hot step:ff_hot droop:ff_hot reread:ss_cold
 
 tolerance: sequencer merged
 	mkdir -p $(BUILD)/tolerance
@@ -156,14 +156,35 @@ write-buffer-runs: sequencer merged
 	  done; \
 	done; cat $(BUILD)/write_buffer_runs/figures.txt; exit $$status
 
-# INL under five mismatch seeds at the typical corner and both extremes, outside CI
+# INL under five mismatch seeds at the typical corner and both extremes, outside CI; SIM_JOBS runs
+# the seeds of a corner side by side
+SIM_JOBS ?= 1
+
 inl-mismatch: sequencer merged
 	mkdir -p $(BUILD)/inl_mismatch
 	status=0; : > $(BUILD)/inl_mismatch/figures.txt; \
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/cairn.toml inl --corner $$corner --samples 5 -j 1 \
+	  signoff sim signoff/cairn.toml inl --corner $$corner --samples 5 -j $(SIM_JOBS) \
 	    --out $(BUILD)/inl_mismatch/$$corner >> $(BUILD)/inl_mismatch/figures.txt 2>&1 || status=1; \
 	done; cat $(BUILD)/inl_mismatch/figures.txt; exit $$status
+
+# the CPU time of every bench at tt, one at a time, for the README's bench table; droop runs at 125 C
+# as its row does, and the pedestal bench as one mismatch sample
+CPU_BENCHES ?= cairn:channel cairn:inl cairn:pedestal cairn:step cairn:droop cairn:reread cairn:power \
+  cairn:noise cairn:write_buffer_loop cairn:ref_buffer_loop cairn:read_amp_loop cairn:write_buffer_ac \
+  cairn:ref_buffer_settle cairn:read_amp_gain cairn:write_timing cairn:write_path cairn:select_read \
+  cairn:trigger column:column_hold read_amp:read_amp_loop read_amp:read_amp_regulator_loop
+
+bench-cpu: sequencer merged
+	mkdir -p $(BUILD)/bench_cpu
+	status=0; : > $(BUILD)/bench_cpu/times.txt; \
+	for run in $(CPU_BENCHES); do \
+	  config=$${run%%:*}; bench=$${run##*:}; options=""; \
+	  case $$bench in droop) options="--at temp=125";; pedestal) options="--samples 1";; esac; \
+	  /usr/bin/time -f "$$config $$bench user %U s, system %S s, wall %e s" -a -o $(BUILD)/bench_cpu/times.txt \
+	    signoff sim signoff/$$config.toml $$bench --corner tt $$options -j 1 --out $(BUILD)/bench_cpu/$$bench \
+	    > $(BUILD)/bench_cpu/$$bench.log 2>&1 || { status=1; echo "$$config $$bench failed" >> $(BUILD)/bench_cpu/times.txt; }; \
+	done; cat $(BUILD)/bench_cpu/times.txt; exit $$status
 
 # the drawn blocks' extracted netlists with their parallel fingers merged, which signoff/cairn.toml simulates
 merged: layout-column layout-read-amp

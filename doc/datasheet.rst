@@ -175,7 +175,45 @@ The reset switch is a single NMOS matched to the bottom switch. When the bottom 
 Exposure
 --------
 
-The kit rates hv gates to 3.3 V for L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and every gate that swings from rail to rail uses those lengths. From 3.3 to 3.6 V of supply, those gates see up to 3.6 V, above the rated voltage. The largest gate voltage of each block has not yet been recorded. A gate rail held to 3.3 V is the next step once the specification is built.
+The kit rates hv gates to 3.3 V for L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and every gate that swings from rail to rail uses those lengths. From 3.3 to 3.6 V of supply those gates see more than the rated voltage. The table gives the largest magnitude of each device voltage in each block through a short write, trip and read at 3.6 V, at sf_cold and ff_hot (`make device-voltages` on commit 909122a, extracted column and read amplifier, the other blocks from their schematics). The 46 devices of the kit's logic cells, which run at vdd_logic, are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - abs(Vgs) sf_cold / ff_hot (V)
+     - abs(Vgd) (V)
+     - abs(Vds) (V)
+   * - level_shifter
+     - 3.83 / 3.88
+     - 3.88 / 3.90
+     - 3.89 / 3.93
+   * - delay_chain
+     - 3.81 / 3.86
+     - 3.81 / 3.86
+     - 3.78 / 3.82
+   * - write_buffer
+     - 3.30 / 3.21
+     - 3.40 / 3.36
+     - 3.20 / 3.14
+   * - ref_buffer
+     - 2.70 / 2.81
+     - 2.67 / 2.78
+     - 2.70 / 2.71
+   * - read_amp_core
+     - 3.53 / 3.50
+     - 2.11 / 2.35
+     - 3.67 / 3.66
+   * - read_amp_reset
+     - 3.53 / 3.42
+     - 3.53 / 3.42
+     - 2.56 / 2.42
+   * - column
+     - 3.53 / 3.38
+     - 3.52 / 3.38
+     - 3.03 / 2.88
+
+The level shifters and the delay cells exceed the supply itself by up to 0.33 V. Each of these figures falls within 1.5 ns after a rising clock edge (the instants are in the run's post log), while the switching nodes overshoot the rails. The column's switch gates, the reset switch and the read amplifier see up to 3.53 V. The buffers' devices stay within 3.40 V. A gate rail held to 3.3 V is the next step once the specification is built.
 
 Results
 -------

@@ -28,7 +28,7 @@ Blocks
      - Complementary NMOS and PMOS input pairs of about 150 um2 a device with a clamp on each tail, folded-cascode summing stage, class-AB output. Two 0.79 pF Miller caps return through the cascodes to the folding nodes, each through a series transistor held in triode
    * - Reference-line buffer
      - analog/ref_buffer.spice
-     - 10 pF cap_cmim input filter, PMOS input pair, NMOS output with a current-source load, 0.73 pF Miller compensation with a series NMOS
+     - 10 pF cap_cmim input filter, PMOS input pair, NMOS output with a current-source load, 0.73 pF Miller compensation through a series NMOS in triode, biased from a replica of the first stage so that its resistance follows the output NMOS
    * - Column
      - analog/column.spice
      - 16 cells (top gate 10 um NMOS and 28 um PMOS, 1 pF cap_cmim, bottom NMOS 12 um) and four global switches eight times the cell's. Drawn, with a dummy cell at each end

@@ -106,3 +106,6 @@ Each failure met while building the channel, with its cause and its fix. The run
    * - Opening the top gate's PMOS half first added a gain error of about 1 mV/V to the reads and raised reread to 2.84 mV.
      - The order in which the gate's halves release their charge onto the plate and the top bus. The exact path was not isolated.
      - The NAND drives top and top drives topn, so the NMOS half opens first.
+   * - With the ref line's real loads in bench ref_buffer_loop, the ref buffer's phase margin was 46.1 degrees at sf_cold and 46.2 at ff_hot, against 60 in the plan.
+     - The series NMOS in the Miller branch had its gate on vdd and came to about 1/gm of the output NMOS (252 against 224 Ohm at sf_cold), so it only removed the right half-plane zero. The output pole with the write load, near 500 MHz, was then too close to the 200 MHz crossover. Made larger with its gate on vdd, its resistance moved 1.8 times over the corners with vdd and temperature, which let the zero fall below the crossover with the read load at fs_hot (59.4 degrees).
+     - The series NMOS takes the gate-source voltage of a diode biased at 10 uA, whose source is on a replica of the first stage's output, so it stays at 3.5 to 3.7/gm of the output NMOS at every corner. Bench ref_buffer_loop gives 67.5 to 75.1 degrees over the five corners, and ref_buffer_settle 0.24 to 0.45 mV at 14 ns with 1.16 to 1.19 mA of supply.

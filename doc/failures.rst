@@ -109,3 +109,6 @@ Each failure met while building the channel, with its cause and its fix. The run
    * - With the ref line's real loads in bench ref_buffer_loop, the ref buffer's phase margin was 46.1 degrees at sf_cold and 46.2 at ff_hot, against 60 in the plan.
      - The series NMOS in the Miller branch had its gate on vdd and came to about 1/gm of the output NMOS (252 against 224 Ohm at sf_cold), so it only removed the right half-plane zero. The output pole with the write load, near 500 MHz, was then too close to the 200 MHz crossover. Made larger with its gate on vdd, its resistance moved 1.8 times over the corners with vdd and temperature, which let the zero fall below the crossover with the read load at fs_hot (59.4 degrees).
      - The series NMOS takes the gate-source voltage of a diode biased at 10 uA, whose source is on a replica of the first stage's output, so it stays at 3.5 to 3.7/gm of the output NMOS at every corner. Bench ref_buffer_loop gives 67.5 to 75.1 degrees over the five corners, and ref_buffer_settle 0.24 to 0.45 mV at 14 ns with 1.16 to 1.19 mA of supply.
+   * - A second read of a cell differed from its first by up to 3.26 mV at ss_cold (bench reread), against the project's own row of 2 mV. Not fixed.
+     - Every read of the 0.5 V cell moves it by the same amount, so the first read is not special. Two terms make the change depend on the level. About 1.3 fF from the summing side to vout's side, besides the cell, holds a charge that each reset throws away (0.7 fF of it is the reset switch's own drain and source strips), which pulls every cell towards a common level by about 1 mV/V for each fF. At the release, the bottom switch's charge splits between the island and the summing node by the top gate's conductance, which is highest at 0.5 V where the NMOS conducts alone. Found with copies of the generated reread decks that save the island and plate nodes.
+     - Three attempts, each on a copy of the generated deck, failed: a top gate of 8 um NMOS and 40 um PMOS gave 1.38 mV at tt and 2.86 mV at ss_cold; a slower bottom-gate release (8 um XMopen) gave 3.34 mV at tt; a reset switch of two 16 um NMOS in series lowered the spread over the levels to 2.42 mV but changed its injection by about 26 fC (28 mV a read). The row stays open with its figure.

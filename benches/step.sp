@@ -36,7 +36,11 @@ Vtrig trigger 0 pwl(0 0 {first+5n} 0 {first+5.2n} {logic_high} {first+15n} {logi
 Vreq read_req 0 pulse(0 {logic_high} {start+85n} 0.2n 0.2n 20n {phase})
 Varm arm 0 dc 0
 
+* xtrtol back to ngspice's own 1 for decks with XSPICE devices, because at the configuration's 7 the
+* solver's long steps across the switch edges moved the figure at ff_hot from 1.11 to 1.74 mV
+* (1.07 mV at reltol 1e-4)
 .control
+set xtrtol=1
 set record_step = 0.5n record_stop = 4.68u record_max = 10n
 .endc
 .include record.spice

@@ -106,3 +106,6 @@ Each failure met while building the channel, with its cause and its fix. The run
    * - Opening the top gate's PMOS half first added a gain error of about 1 mV/V to the reads and raised reread to 2.84 mV.
      - The order in which the gate's halves release their charge onto the plate and the top bus. The exact path was not isolated.
      - The NAND drives top and top drives topn, so the NMOS half opens first.
+   * - At ff_hot the cell written one slot after a 1.8 V step read 1.74 mV off (bench step), above the specification's 1.5 mV.
+     - The configuration's truncation tolerance (xtrtol 7) lets the solver take long steps across the switch edges, which left 0.6 to 1.0 mV of solver error in the reads of the stepped cell and its reference. The same deck gives 1.11 mV at ngspice's own xtrtol of 1 and 1.07 mV at reltol 1e-4.
+     - The step bench sets xtrtol to 1 for itself, which gives 0.50 to 1.11 mV over the five corners and costs 313 CPU seconds at ff_hot instead of 197.

@@ -88,6 +88,8 @@ A channel transient takes about nine CPU minutes against a target of three, so a
 
 The simulator options are in signoff/cairn.toml. reltol is 1e-3 to keep a channel transient near ten minutes. In two `signoff sim` runs of 2026-12-20 that differed only in reltol, the pedestal bench at ff_hot with no mismatch gave a spread of 4.05 mV and an offset of 2.66 mV at 1e-3, and 3.35 mV and 4.03 mV at 1e-4 (CPU 612 s against 1068 s), so figures within about 1.5 mV of a limit are not settled by CI run 1.
 
+The step bench sets xtrtol to 1 for itself. At the configuration's 7 its figure at ff_hot was 1.74 mV, against 1.11 mV at xtrtol 1 and 1.07 mV at reltol 1e-4 (`signoff sim` runs of 2026-12-21), and xtrtol 1 raised its CPU there from 197 to 313 seconds.
+
 ## Files
 
 | Folder | Contents |

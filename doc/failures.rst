@@ -112,3 +112,6 @@ Each failure met while building the channel, with its cause and its fix. The run
    * - A second read of a cell differed from its first by up to 3.26 mV at ss_cold (bench reread), against the project's own row of 2 mV. Not fixed.
      - Every read of the 0.5 V cell moves it by the same amount, so the first read is not special. Two terms make the change depend on the level. About 1.3 fF from the summing side to vout's side, besides the cell, holds a charge that each reset throws away (0.7 fF of it is the reset switch's own drain and source strips), which pulls every cell towards a common level by about 1 mV/V for each fF. At the release, the bottom switch's charge splits between the island and the summing node by the top gate's conductance, which is highest at 0.5 V where the NMOS conducts alone. Found with copies of the generated reread decks that save the island and plate nodes.
      - Three attempts, each on a copy of the generated deck, failed: a top gate of 8 um NMOS and 40 um PMOS gave 1.38 mV at tt and 2.86 mV at ss_cold; a slower bottom-gate release (8 um XMopen) gave 3.34 mV at tt; a reset switch of two 16 um NMOS in series lowered the spread over the levels to 2.42 mV but changed its injection by about 26 fC (28 mV a read). The row stays open with its figure.
+   * - At ff_hot the cell written one slot after a 1.8 V step read 1.74 mV off (bench step), above the specification's 1.5 mV.
+     - The configuration's truncation tolerance (xtrtol 7) lets the solver take long steps across the switch edges, which left 0.6 to 1.0 mV of solver error in the reads of the stepped cell and its reference. The same deck gives 1.11 mV at ngspice's own xtrtol of 1 and 1.07 mV at reltol 1e-4.
+     - The step bench sets xtrtol to 1 for itself, which gives 0.50 to 1.11 mV over the five corners and costs 313 CPU seconds at ff_hot instead of 197.

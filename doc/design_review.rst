@@ -108,7 +108,7 @@ Cases from the second reading
    * - R3
      - The step bench compared cell k+1 with cell k+3, both written after the step, so ref-line and switch settling errors cancel in the difference.
      - serious
-     - Cell k+1 is compared with itself, written again with no step and with the same old content, for a rising and a falling step. The step bench resets the sequencer before each burst of three cells, so the cell after the step is always cell 1, and an unread burst first leaves it at the step's starting level.
+     - Cell k+1 is compared with itself, written again at the same level with no step, for a rising and a falling step. The step bench resets the sequencer before each burst of three cells, so the cell after the step is always cell 1. Before the step it holds the step's starting level, as after a lap at that level, and before the reference it holds the final level, so its old charge is counted with the step.
      - Row ``step_error``, run.
    * - R4
      - A brown-out trip shorter than one clock period, between two edges, is never sampled by the synchroniser, and writing goes on.

@@ -112,7 +112,6 @@ select-path: merged
 	mkdir -p $(BUILD)/select_path
 	{ cat signoff/cairn.toml; \
 	  printf '\n[[bench]]\nname = "select_voltages"\ndeck = "benches/select_voltages.sp"\n'; \
-	  printf '\n[[bench]]\nname = "select_read"\ndeck = "benches/select_read.sp"\n'; \
 	} > $(BUILD)/select_path/cairn.toml
 	status=0; : > $(BUILD)/select_path/figures.txt; \
 	for corner in sf_cold ff_hot; do \
@@ -140,8 +139,9 @@ device-voltages: sequencer merged
 	  cat $(BUILD)/device_voltages/$$corner/spec/device_voltages/$$corner/post.log >> $(BUILD)/device_voltages/figures.txt || status=1; \
 	done; cat $(BUILD)/device_voltages/figures.txt; exit $$status
 
-# the write buffer's block benches, outside CI: the write line's settling after a cell closes on a
-# 1.8 V step, and the offsets at both ends of the range with the step where the pairs hand over
+# the write buffer's block benches, outside CI: its bandwidth, slew and gain, the write line's
+# settling after a cell closes on a 1.8 V step, and the offsets at both ends of the range with the
+# step where the pairs hand over
 write-buffer-runs: sequencer merged
 	mkdir -p $(BUILD)/write_buffer_runs
 	{ cat signoff/cairn.toml; \
@@ -149,7 +149,7 @@ write-buffer-runs: sequencer merged
 	  printf '\n[[bench]]\nname = "write_buffer_offset"\ndeck = "benches/write_buffer_offset.sp"\n'; \
 	} > $(BUILD)/write_buffer_runs/cairn.toml
 	status=0; : > $(BUILD)/write_buffer_runs/figures.txt; \
-	for bench in write_line_settle write_buffer_offset; do \
+	for bench in write_buffer_ac write_line_settle write_buffer_offset; do \
 	  for corner in tt ss_cold ff_hot sf_cold fs_hot; do \
 	    signoff sim $(BUILD)/write_buffer_runs/cairn.toml $$bench --corner $$corner -j 1 \
 	      --out $(BUILD)/write_buffer_runs/$$bench-$$corner >> $(BUILD)/write_buffer_runs/figures.txt 2>&1 || status=1; \
@@ -169,7 +169,7 @@ inl-mismatch: sequencer merged
 	done; cat $(BUILD)/inl_mismatch/figures.txt; exit $$status
 
 # the CPU time of every bench at tt, one at a time, for the README's bench table; droop runs at 125 C
-# as its row does, and the pedestal bench as one mismatch sample
+# as its row does, and the pedestal bench once without mismatch, which costs what one of its seeds does
 CPU_BENCHES ?= cairn:channel cairn:inl cairn:pedestal cairn:step cairn:droop cairn:reread cairn:power \
   cairn:noise cairn:write_buffer_loop cairn:ref_buffer_loop cairn:read_amp_loop cairn:write_buffer_ac \
   cairn:ref_buffer_settle cairn:read_amp_gain cairn:write_timing cairn:write_path cairn:select_read \
@@ -180,7 +180,7 @@ bench-cpu: sequencer merged
 	status=0; : > $(BUILD)/bench_cpu/times.txt; \
 	for run in $(CPU_BENCHES); do \
 	  config=$${run%%:*}; bench=$${run##*:}; options=""; \
-	  case $$bench in droop) options="--at temp=125";; pedestal) options="--samples 1";; esac; \
+	  case $$bench in droop) options="--at temp=125";; pedestal) options="--samples 0";; esac; \
 	  /usr/bin/time -f "$$config $$bench user %U s, system %S s, wall %e s" -a -o $(BUILD)/bench_cpu/times.txt \
 	    signoff sim signoff/$$config.toml $$bench --corner tt $$options -j 1 --out $(BUILD)/bench_cpu/$$bench \
 	    > $(BUILD)/bench_cpu/$$bench.log 2>&1 || { status=1; echo "$$config $$bench failed" >> $(BUILD)/bench_cpu/times.txt; }; \

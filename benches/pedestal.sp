@@ -18,7 +18,10 @@ Vtrig trigger 0 pwl(0 0 {e1+29*slot+5n} 0 {e1+29*slot+5.2n} {logic_high})
 Vreq read_req 0 pwl(0 0 {e1+665n} 0 {e1+665.2n} {logic_high})
 Varm arm 0 dc 0
 
+* xtrtol back to ngspice's own 1 for decks with XSPICE devices, because at the configuration's 7 the
+* spread at ff_hot under mismatch read 0.94 to 1.62 mV, against 0.54 to 0.82 mV at reltol 1e-4
 .control
+set xtrtol=1
 set record_step = 0.5n record_stop = 8.75u record_max = 10n
 .endc
 .include record.spice

@@ -70,7 +70,10 @@ Vreq read_req 0 pwl(0 0 {first+85n} 0 {first+85.2n} {logic_high} {first+105n} {l
 + {start+8*round+85n} 0 {start+8*round+85.2n} {logic_high} {start+8*round+105n} {logic_high} {start+8*round+105.2n} 0 {start+8*round+625n} 0 {start+8*round+625.2n} {logic_high} {start+8*round+645n} {logic_high} {start+8*round+645.2n} 0 {start+8*round+985n} 0 {start+8*round+985.2n} {logic_high} {start+8*round+1005n} {logic_high} {start+8*round+1005.2n} 0 {start+8*round+1225n} 0 {start+8*round+1225.2n} {logic_high} {start+8*round+1245n} {logic_high} {start+8*round+1245.2n} 0)
 Varm arm 0 pulse(0 {logic_high} {start+865n} 0.2n 0.2n 20n {round})
 
+* xtrtol back to ngspice's own 1 for decks with XSPICE devices, because at the configuration's 7 the
+* INL at ff_hot read 1.55 mV, against 1.25 mV at reltol 1e-4
 .control
+set xtrtol=1
 set record_step = 0.5n record_stop = 13.88u record_max = 10n
 .endc
 .include record.spice

@@ -17,7 +17,10 @@ Vtrig trigger 0 pwl(0 0 {e1+5n} 0 {e1+5.2n} {logic_high})
 Vreq read_req 0 pwl(0 0 {e1+85n} 0 {e1+85.2n} {logic_high})
 Varm arm 0 dc 0
 
+* xtrtol back to ngspice's own 1 for decks with XSPICE devices, because at the configuration's 7 the
+* run at sf_cold stopped with a time step too small during the reads
 .control
+set xtrtol=1
 set record_step = 0.5n record_stop = 3.16u record_max = 10n
 .endc
 .include record.spice

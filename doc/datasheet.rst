@@ -168,7 +168,7 @@ The read path needs a clock of both wr and rd low, with rst high, before the fir
      - low
      - low
 
-The reset switch opens first. The bottom switch closes in the same clock on its delayed edge, and the top gate a clock later, so the island's charge is what the loop reads. adc_sample falls a clock before the bottom switch opens, which is the moment the loop opens. The bottom switch opens first while the loop still holds the island, and the top gate opens after it.
+The reset switch opens first. The bottom switch closes in the same clock on its delayed edge, and the top gate a clock later, so the island's charge is what the loop reads. The reset switch is off 0.61 to 0.91 ns before the bottom switch of a held 0.5 V cell turns on, over the five corners (bench select_read, row read_start_margin, full sign-off run named in the README). adc_sample falls a clock before the bottom switch opens, which is the moment the loop opens. The bottom switch opens first while the loop still holds the island, and the top gate opens after it.
 
 The reset switch is a single NMOS matched to the bottom switch. When the bottom switch closes it takes its channel charge from the island and the summing node. When the reset switch opens just before, it leaves about the same charge there. A read therefore adds little offset, and it leaves the cell's charge close to what it was, so a cell can be read again.
 

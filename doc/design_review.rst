@@ -31,7 +31,7 @@ Findings
      - Holding 100 us with the 50 MHz clock running costs about an hour of CPU a corner, past the 30-minute limit of a run.
      - serious
      - The clock stops while the channel is frozen. Every bench's CPU time is in the README's bench table.
-     - Droop bench with the clock stopped, run. The CPU target of 3 minutes a channel transient is not met (see the README).
+     - Droop bench with the clock stopped, run. A channel transient takes 225 CPU seconds at tt in the bench timing run named in the README, against a target near 180.
    * - 4
      - The write buffer's offset steps where its NMOS and PMOS pairs hand over, and INL under mismatch reaches 2.4 to 2.9 mV at 3 sigma with small devices.
      - serious
@@ -229,7 +229,7 @@ The changes that followed (the write buffer's new compensation, the read amplifi
      - The recorded CPU profile sums to 3.4 to 3.6 CPU-hours against 3, before the loop, noise and block benches.
      - moderate
      - The select path, the merged fingers of the drawn blocks and the shorter benches cut it; the README's bench table gives each bench's CPU, its runs in CI and the total.
-     - The README's bench table, from the timing runs named there.
+     - The README's bench table, from the timing runs named there. The total is still above 3 CPU-hours, mostly from the accuracy benches' own xtrtol, and stands in signoff/pending.
    * - 23
      - The kit's hv model is valid to 10 um a finger, and its NMOS current per um falls 4 to 8 % at 32 um and up to 19 % at 100 um cold, so mirrors with unequal or very wide NMOS fingers are off in extraction.
      - moderate

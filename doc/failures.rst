@@ -118,3 +118,6 @@ Each failure met while building the channel, with its cause and its fix. The run
    * - The write buffer's phase margin was 57.3 degrees at ff_hot with 1.7 V in (bench write_buffer_loop), against the plan's 60 at every corner. Not fixed.
      - Where both input pairs conduct, the first stage's gm is 1.23 times that at either end of the range (1.01 against 0.82 mS at ff_hot), which puts the crossover at 108 MHz. There the bottom mirror's pole near 330 MHz costs about 8.5 degrees, because a mirror of a quarter of the area gave 65.9 degrees. More resistance in the series devices lifted the loop gain above the crossover about as much as it added phase (54.7 to 61.6 degrees with the gain margin down to 4.8 dB, ideal resistors of 250 to 600 and 500 to 1200 Ohm).
      - Three attempts failed on the write line's settling at fs_hot (bench write_line_settle), where the falling step slews for most of the window and the larger caps slow it. Miller caps of 0.87 pF gave 61.5 degrees at ff_hot and 0.63 mV instead of 0.50 mV. Caps of 0.94 pF gave 65.3 to 74.8 degrees and 1.45 mV. One cap of 0.94 pF and the other at 0.79 pF gave 61.6 degrees and 0.65 to 0.67 mV. The mirror keeps its area, which is set by the offset step where the pairs hand over. The row write_buffer_stability, at 45 degrees, is met.
+   * - The reread run at sf_cold stopped with a time step too small during the reads, at node ib_wb (CI run of commit 046d13b), after the ref buffer's compensation changed.
+     - Not isolated. The same deck at ngspice's own xtrtol of 1 runs through.
+     - The reread bench sets xtrtol 1 for itself, which gives 2.51 mV at sf_cold and moves ss_cold from 3.26 to 3.08 mV, close to the 3.06 mV of reltol 1e-4.

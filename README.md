@@ -13,7 +13,7 @@ Cairn is one channel of voltage-write, voltage-read analog memory for a power-ma
 
 ## Results
 
-All figures are from one run: `.ci/run` on a clean clone of commit 046d13b with an empty HOME (2026-12-21, 44.5 minutes on 8 cores, on which other simulations also ran), which ended SIGNOFF OPEN for cairn and SIGNOFF PASS for column and read_amp. Worst is over every corner the row names, and the range runs over its corners and seeds. The netlists column says what the bench simulated: "extracted" where the only drawn blocks in the bench (the column and the read amplifier) are their extracted netlists with merged fingers, "extracted + schematic" where the write buffer, the ref buffer and the select path come from their schematics beside them. trigger_pulse and post_count come from the sequencer's RTL in Icarus. Rows of the model, the logic bench and the sequencer's flow are not built yet and are listed in signoff/pending.
+All figures are from one run: `.ci/run` on a clean clone of commit e00c8f0 with an empty HOME (2026-12-21, 37.4 minutes on 8 cores), which ended SIGNOFF OPEN for cairn and SIGNOFF PASS for column and read_amp. Worst is over every corner the row names, and the range runs over its corners and seeds. The netlists column says what the bench simulated: "extracted" where every block in it is drawn (the column and the read amplifier) and simulated from its extracted netlist with merged fingers, "extracted + schematic" where the write buffer, the ref buffer or the select path also come from their schematics. trigger_pulse and post_count come from the sequencer's RTL in Icarus. Rows of the model, the logic bench and the sequencer's flow are not built yet and are listed in signoff/pending.
 
 | Row | What | Limit | Worst | Where | Netlists | Status |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ All figures are from one run: `.ci/run` on a clean clone of commit 046d13b with 
 | bottom_first | bottom switch's lead over the top | 0.3 to 0.8 ns | 0.54 to 0.67 ns | fs_hot | extracted + schematic | met |
 | release_margin | adc_sample falling to the cell's release | at least 15 ns | 20.16 ns | ff_hot | extracted + schematic | met |
 | read_start_margin | reset switch off before the bottom switch turns on | at least 0.5 ns | 0.61 ns | sf_cold | extracted + schematic | met |
-| reread | change between first and second read | at most 2 mV | 3.26 mV (1.91 at tt) | ss_cold | extracted + schematic | missed at three corners; sf_cold stopped with a time step too small |
+| reread | change between first and second read | at most 2 mV | 3.13 mV (2.14 to 3.13) | ff_hot | extracted + schematic | missed at every corner |
 | trigger_pulse | sub-clock trips lost (Icarus) | 0 | 0 | RTL | | met |
 | post_count | trips with a wrong number of slots (Icarus) | 0 | 0 | RTL | | met |
 | read_amp_gain_low | read amplifier gain at 0.5 V out | at least 70 dB | 79.4 dB | ff_hot | extracted | met |
@@ -106,13 +106,13 @@ Each bench is a plain ngspice deck in benches/ that includes analog/channel.spic
 | trigger | the sequencer in Icarus, trips of 0.5 to 30 ns at six clock phases | missed_pulses, wrong_post_counts | 2 s | 1 |
 | write_buffer_ac, ref_buffer_settle | the buffers' bandwidth, slew and gain, and the ref line's settling (no row, so CI does not run them) | ugb_mhz and others | 20 s, 33 s | 0 |
 
-At these figures the simulations of one CI run add up to about 4.3 CPU-hours before the INL and reread benches set xtrtol 1, against the budget of 3, an open item. The CI run named under Results took @CIUSER@ CPU-hours of user time in all and @CIWALL@ minutes on 8 cores, while other simulations shared the machine. The select path was made leaner (the delay cell shifts its own select, the kit's smallest buffers drive it), which cut a channel transient from 542 CPU seconds (commit da260b1) to 225, and the drawn blocks are simulated with their parallel fingers merged. The accuracy of the step, pedestal and INL benches costs the most: they set xtrtol 1, which took the step bench at ff_hot from 197 to 313 CPU seconds.
+At these figures the simulations of one CI run add up to about 4.3 CPU-hours before the INL and reread benches set xtrtol 1, against the budget of 3, an open item. The CI run named under Results took 4.5 CPU-hours of user time in all (16180 s, the builds, DRC, LVS and extraction included) and 37.4 minutes on 8 cores. The select path was made leaner (the delay cell shifts its own select, the kit's smallest buffers drive it), which cut a channel transient from 542 CPU seconds (commit da260b1) to 225, and the drawn blocks are simulated with their parallel fingers merged. The accuracy of the step, pedestal and INL benches costs the most: they set xtrtol 1, which took the step bench at ff_hot from 197 to 313 CPU seconds.
 
 ## Runs outside CI
 
 ### Numerical accuracy
 
-CI simulates at reltol 1e-3 and the configuration's xtrtol of 7 (signoff/cairn.toml). Each accuracy bench ran once at its worst corner at those options and at reltol 1e-4, in `signoff sim` runs of 2026-12-21 with the commands of `make tolerance`, several side by side, on the circuits of commit 1d77eaf. Where the two differed by more than a tenth of the row's limit, the bench now sets ngspice's own xtrtol of 1 for itself, and the last column gives its figure with that setting at the configuration's reltol. The step figures at xtrtol 7 and at reltol 1e-4 alone come from runs of the same day on commit 21f9518, before the ref buffer's last change. The offset row reads the pedestal bench, and its difference stays below a tenth of its 25 mV.
+CI simulates at reltol 1e-3 and the configuration's xtrtol of 7 (signoff/cairn.toml). Each accuracy bench ran once at its worst corner at those options and at reltol 1e-4, in `signoff sim` runs of 2026-12-21 with the commands of `make tolerance`, several side by side, on the circuits of commit 1d77eaf. Where the two differed by more than a tenth of the row's limit, the bench now sets ngspice's own xtrtol of 1 for itself, and the last column gives its figure with that setting at the configuration's reltol. The step figures at xtrtol 7 and at reltol 1e-4 alone come from runs of the same day on commit 21f9518, before the ref buffer's last change. The offset row reads the pedestal bench, and its difference stays below a tenth of its 25 mV. The reread bench differed by 0.196 mV, just inside a tenth of its 2 mV, and sets xtrtol 1 all the same, because at 7 its run at sf_cold stopped on a time step too small.
 
 | Bench | Corner | Figure | CI options | reltol 1e-4 | Limit | Bench's own setting |
 |---|---|---|---|---|---|---|
@@ -122,7 +122,7 @@ CI simulates at reltol 1e-3 and the configuration's xtrtol of 7 (signoff/cairn.t
 | pedestal | ff_hot, five seeds | offset_mv | 1.45 to 11.23 | 2.27 to 12.04 | 25 | xtrtol 1: 2.20 to 11.98 |
 | step | ff_hot | error_mv | 1.74 | 1.07 | 1.5 | xtrtol 1: 0.85, and 0.94 with reltol 1e-4 as well |
 | droop | ss_cold at 125 C | droop_mv | 0.046 | 0.062 | 2 | none |
-| reread | ss_cold | reread_mv | 3.26 | 3.06 | 2 | none |
+| reread | ss_cold | reread_mv | 3.26 | 3.06 | 2 | xtrtol 1: 3.08 |
 
 ### Crossings of the ranges
 

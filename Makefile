@@ -182,8 +182,8 @@ bench-cpu: sequencer merged
 	  config=$${run%%:*}; bench=$${run##*:}; options=""; \
 	  case $$bench in droop) options="--at temp=125";; pedestal) options="--samples 0";; esac; \
 	  /usr/bin/time -f "$$config $$bench user %U s, system %S s, wall %e s" -a -o $(BUILD)/bench_cpu/times.txt \
-	    signoff sim signoff/$$config.toml $$bench --corner tt $$options -j 1 --out $(BUILD)/bench_cpu/$$bench \
-	    > $(BUILD)/bench_cpu/$$bench.log 2>&1 || { status=1; echo "$$config $$bench failed" >> $(BUILD)/bench_cpu/times.txt; }; \
+	    signoff sim signoff/$$config.toml $$bench --corner tt $$options -j 1 --out $(BUILD)/bench_cpu/$$config-$$bench \
+	    > $(BUILD)/bench_cpu/$$config-$$bench.log 2>&1 || { status=1; echo "$$config $$bench failed" >> $(BUILD)/bench_cpu/times.txt; }; \
 	done; cat $(BUILD)/bench_cpu/times.txt; exit $$status
 
 # the drawn blocks' extracted netlists with their parallel fingers merged, which signoff/cairn.toml simulates

@@ -106,7 +106,7 @@ Each bench is a plain ngspice deck in benches/ that includes analog/channel.spic
 | trigger | the sequencer in Icarus, trips of 0.5 to 30 ns at six clock phases | missed_pulses, wrong_post_counts | 2 s | 1 |
 | write_buffer_ac, ref_buffer_settle | the buffers' bandwidth, slew and gain, and the ref line's settling (no row, so CI does not run them) | ugb_mhz and others | 20 s, 33 s | 0 |
 
-At these figures the simulations of one CI run add up to about 4.3 CPU-hours before the INL and reread benches set xtrtol 1, against the budget of 3, an open item. The CI run named under Results took 4.5 CPU-hours of user time in all (16180 s, the builds, DRC, LVS and extraction included) and 37.4 minutes on 8 cores. The select path was made leaner (the delay cell shifts its own select, the kit's smallest buffers drive it), which cut a channel transient from 542 CPU seconds (commit da260b1) to 225, and the drawn blocks are simulated with their parallel fingers merged. The accuracy of the step, pedestal and INL benches costs the most: they set xtrtol 1, which took the step bench at ff_hot from 197 to 313 CPU seconds.
+At these figures the simulations of one CI run add up to about 4.3 CPU-hours before the INL and reread benches set xtrtol 1, against the budget of 3, an open item. The CI run named under Results took 4.5 CPU-hours of user time in all (16180 s, the builds, DRC, LVS and extraction included) and 37.4 minutes on 8 cores. The last `.ci/run`, on a clean clone of commit 50e2f57 (2026-12-21, same figures, exit 0), took 42.4 minutes on 8 cores against the aim of 30, and 5.1 CPU-hours of user time (18309 s, nearly all of it simulation) against the budget of 3. The select path was made leaner (the delay cell shifts its own select, the kit's smallest buffers drive it), which cut a channel transient from 542 CPU seconds (commit da260b1) to 225, and the drawn blocks are simulated with their parallel fingers merged. The accuracy of the step, pedestal and INL benches costs the most: they set xtrtol 1, which took the step bench at ff_hot from 197 to 313 CPU seconds.
 
 ## Runs outside CI
 

@@ -32,12 +32,15 @@ XMb18 clamp_n clamp_n vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2
 XMb19 clamp_p clamp_p vss vss sg13_hv_nmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pairs
-* about 150 um2 a device, as in the mirror below, for the offset step where the pairs hand over
+* about 150 um2 a device, as in the mirror below, for the offset step where the pairs hand over.
+* The PMOS pair alone settles a falling step near 0.5 V, in strong inversion, so it is short and
+* wide for its gm: slow transistors at 125 C and 3.0 V, with the largest Miller caps, give the loop
+* its lowest crossover there (84 MHz)
 XMn1 fold_top1 inn tail_n vss sg13_hv_nmos w=62u l=2.4u ng=4 as=16.43p ad=11.78p ps=95.12u pd=63.52u
 XMn2 fold_top2 inp tail_n vss sg13_hv_nmos w=62u l=2.4u ng=4 as=16.43p ad=11.78p ps=95.12u pd=63.52u
 XMn3 tail_n ib vss vss sg13_hv_nmos w=144u l=2u ng=12 as=30.96p ad=27.36p ps=173.16u pd=148.56u
-XMp1 fold_bottom1 inn tail_p vdd sg13_hv_pmos w=122u l=1.2u ng=8 as=27.755p ad=23.18p ps=156.14u pd=125.04u
-XMp2 fold_bottom2 inp tail_p vdd sg13_hv_pmos w=122u l=1.2u ng=8 as=27.755p ad=23.18p ps=156.14u pd=125.04u
+XMp1 fold_bottom1 inn tail_p vdd sg13_hv_pmos w=140u l=1.05u ng=8 as=31.85p ad=26.6p ps=178.64u pd=143.04u
+XMp2 fold_bottom2 inp tail_p vdd sg13_hv_pmos w=140u l=1.05u ng=8 as=31.85p ad=26.6p ps=178.64u pd=143.04u
 XMp3 tail_p bias_p vdd vdd sg13_hv_pmos w=144u l=1u ng=12 as=30.96p ad=27.36p ps=173.16u pd=148.56u
 
 * tail clamps

@@ -53,7 +53,7 @@ foreach node bias_p cascode_n cascode_p clamp_n clamp_p class_ab_n class_ab_p co
 + sum_bias sum_bottom sum_top tail_n tail_p
   set nodes = ( $nodes xchan.xwrite.xamp.$node )
 end
-foreach node bias_p first mirror tail zero
+foreach node bias_p first first_replica mirror tail zero zero_gate
   set nodes = ( $nodes xchan.xref.xamp.$node )
 end
 foreach node bias_n bias_n_low bias_p boost_p cascode_n cascode_p cascode_reg fold_left fold_right

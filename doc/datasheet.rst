@@ -175,7 +175,7 @@ The reset switch is a single NMOS matched to the bottom switch. When the bottom 
 Exposure
 --------
 
-The kit rates hv gates to 3.3 V for L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and every gate that swings from rail to rail uses those lengths. From 3.3 to 3.6 V of supply those gates see more than the rated voltage. The table gives the largest magnitude of each device voltage in each block through a short write, trip and read at 3.6 V, at sf_cold and ff_hot (`make device-voltages` on commit 909122a, extracted column and read amplifier, the other blocks from their schematics). The 46 devices of the kit's logic cells, which run at vdd_logic, are left out.
+The kit rates hv gates to 3.3 V for L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and every gate that swings from rail to rail uses those lengths. From 3.3 to 3.6 V of supply those gates see more than the rated voltage. The table gives the largest magnitude of each device voltage in each block through a short write, trip and read at 3.6 V, at sf_cold and ff_hot (`make device-voltages` on commit 8467cc7, extracted column and read amplifier, the other blocks from their schematics). The 46 devices of the kit's logic cells, which run at vdd_logic, are left out.
 
 .. list-table::
    :header-rows: 1
@@ -194,12 +194,12 @@ The kit rates hv gates to 3.3 V for L of at least 0.6 um (NMOS) and 0.5 um (PMOS
      - 3.78 / 3.82
    * - write_buffer
      - 3.30 / 3.21
-     - 3.40 / 3.36
+     - 3.40 / 3.37
      - 3.20 / 3.14
    * - ref_buffer
-     - 2.70 / 2.81
-     - 2.67 / 2.78
-     - 2.70 / 2.71
+     - 1.61 / 1.61
+     - 1.65 / 1.83
+     - 2.70 / 2.69
    * - read_amp_core
      - 3.53 / 3.50
      - 2.11 / 2.35

@@ -260,3 +260,21 @@ The changes that followed (the write buffer's new compensation, the read amplifi
      - minor
      - read_div and read_count may change while no read slot runs. The datasheet says so.
      - The sequencer's logic bench, not built yet (pending).
+
+Case from a later run
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and its state
+   * - 29
+     - No listed corner is slow and hot; there a cell written one slot after a falling 1.8 V step read 1.92 mV off.
+     - serious
+     - A shorter, wider PMOS input pair of the same area.
+     - Row ``step_error_slow_hot``, run.

@@ -13,22 +13,23 @@ Cairn is one channel of voltage-write, voltage-read analog memory for a power-ma
 
 ## Results
 
-All figures are from one run: `.ci/run` on a clean clone of commit e00c8f0 with an empty HOME (2026-12-21, 37.4 minutes on 8 cores), which ended SIGNOFF OPEN for cairn and SIGNOFF PASS for column and read_amp. Worst is over every corner the row names, and the range runs over its corners and seeds. The netlists column says what the bench simulated: "extracted" where every block in it is drawn (the column and the read amplifier) and simulated from its extracted netlist with merged fingers, "extracted + schematic" where the write buffer, the ref buffer or the select path also come from their schematics. trigger_pulse and post_count come from the sequencer's RTL in Icarus. Rows of the model, the logic bench and the sequencer's flow are not built yet and are listed in signoff/pending.
+All figures are from one run: `make test` in a work tree of commit c1e071d (2026-12-22, 24.0 minutes on 8 cores), which ended SIGNOFF OPEN for cairn and SIGNOFF PASS for column and read_amp. Worst is over every corner the row names, and the range runs over its corners and seeds. The netlists column says what the bench simulated: "extracted" where every block in it is drawn (the column and the read amplifier) and simulated from its extracted netlist with merged fingers, "extracted + schematic" where the write buffer, the ref buffer or the select path also come from their schematics. trigger_pulse and post_count come from the sequencer's RTL in Icarus. Rows of the model, the logic bench and the sequencer's flow are not built yet and are listed in signoff/pending.
 
 | Row | What | Limit | Worst | Where | Netlists | Status |
 |---|---|---|---|---|---|---|
 | function_typical | cells read back within 30 mV, tt | at least 16 | 16 cells | tt | extracted + schematic | met |
 | function_corners | the same, every corner | at least 16 | 16 cells | all five | extracted + schematic | met |
-| inl | INL, nine levels, 2 MHz | at most 2.5 mV | 1.32 mV (0.60 to 1.32) | ff_hot | extracted + schematic | met |
+| inl | INL, nine levels, 2 MHz | at most 2.5 mV | 1.31 mV (0.59 to 1.31) | ff_hot | extracted + schematic | met |
 | pedestal_spread | pedestal spread, five mismatch seeds | at most 2 mV | 0.85 mV (0.30 to 0.85) | ff_hot seed 2 | extracted + schematic | met |
-| offset | mean offset, five mismatch seeds | at most 25 mV | 11.98 mV | ff_hot seed 5 | extracted + schematic | met |
-| step_error | cell after a 1.8 V step | at most 1.5 mV | 0.97 mV (0.56 to 0.97) | fs_hot | extracted + schematic | met |
-| droop | droop after 20 us at 125 C | at most 2 mV | 0.22 mV (0.04 to 0.22) | ff_hot | extracted + schematic | met |
-| noise | output noise, an estimate from .noise and kT/C | at most 400 uV | 322 uV (200 to 322) | ff_hot | extracted + schematic | met |
+| offset | mean offset, five mismatch seeds | at most 25 mV | 11.35 mV | ff_hot seed 5 | extracted + schematic | met |
+| step_error | cell after a 1.8 V step | at most 1.5 mV | 0.98 mV (0.56 to 0.98) | fs_hot | extracted + schematic | met |
+| step_error_slow_hot | the same, ss at 125 C and 3.0 V | at most 1.5 mV | 0.99 mV | ss_cold at 125 C | extracted + schematic | met |
+| droop | droop after 20 us at 125 C | at most 2 mV | 0.31 mV (0.05 to 0.31) | fs_hot | extracted + schematic | met |
+| noise | output noise, an estimate from .noise and kT/C | at most 400 uV | 314 uV (194 to 314) | ff_hot | extracted + schematic | met |
 | power | power while writing | at most 15 mW | 13.33 mW | tt | extracted + schematic | met |
-| inl_5mhz (stretch) | INL read at 5 MHz | at most 2.5 mV | 2.82 mV (0.99 to 2.82) | ss_cold | extracted + schematic | missed at ss_cold and fs_hot (2.60 mV), gates nothing |
+| inl_5mhz (stretch) | INL read at 5 MHz | at most 2.5 mV | 2.83 mV (1.00 to 2.83) | ss_cold | extracted + schematic | missed at ss_cold and fs_hot (2.62 mV), gates nothing |
 | droop_100us (stretch) | droop after 100 us at 125 C | at most 2 mV | 0.54 mV (0.29 to 0.54) | ff_hot | extracted + schematic | met |
-| write_buffer_stability | write buffer phase margin | at least 45 deg | 57.3 deg | ff_hot | extracted + schematic | met |
+| write_buffer_stability | write buffer phase margin | at least 45 deg | 56.1 deg | ff_hot | extracted + schematic | met |
 | ref_buffer_stability | ref buffer phase margin | at least 45 deg | 67.5 deg | ff_hot | extracted + schematic | met |
 | read_amp_stability | read amplifier phase margin | at least 45 deg | 64.4 deg | ss_cold | extracted | met |
 | write_path_settling | write path time constant | at most 1.5 ns | 1.13 ns | fs_hot | extracted | met |
@@ -37,7 +38,7 @@ All figures are from one run: `.ci/run` on a clean clone of commit e00c8f0 with 
 | bottom_first | bottom switch's lead over the top | 0.3 to 0.8 ns | 0.54 to 0.67 ns | fs_hot | extracted + schematic | met |
 | release_margin | adc_sample falling to the cell's release | at least 15 ns | 20.16 ns | ff_hot | extracted + schematic | met |
 | read_start_margin | reset switch off before the bottom switch turns on | at least 0.5 ns | 0.61 ns | sf_cold | extracted + schematic | met |
-| reread | change between first and second read | at most 2 mV | 3.13 mV (2.14 to 3.13) | ff_hot | extracted + schematic | missed at every corner |
+| reread | change between first and second read | at most 2 mV | 3.13 mV (2.15 to 3.13) | ff_hot | extracted + schematic | missed at every corner |
 | trigger_pulse | sub-clock trips lost (Icarus) | 0 | 0 | RTL | | met |
 | post_count | trips with a wrong number of slots (Icarus) | 0 | 0 | RTL | | met |
 | read_amp_gain_low | read amplifier gain at 0.5 V out | at least 70 dB | 79.4 dB | ff_hot | extracted | met |
@@ -89,7 +90,7 @@ Each bench is a plain ngspice deck in benches/ that includes analog/channel.spic
 | channel | 24 scrambled levels 75 mV apart written at 50 MHz, a trip, 16 cells read at 2 MHz | cells_correct, release_margin_ns | 225 s | 5 |
 | inl | nine levels, each written into two cells in one lap after a cell of the opposite extreme, one cell read at 2 MHz and the other at 5 MHz | inl_mv, inl_5mhz_mv | 564 s at xtrtol 7, 1120 s at ff_hot with its own xtrtol 1 | 5 |
 | pedestal | 1.4 V into all 16 cells for two laps, read at 2 MHz | spread_mv, offset_mv | 386 s | 15 |
-| step | a rising and a falling 1.8 V step as cell 0 opens, cell 1 read, against cell 1 written at the final level with no step | error_mv | 322 s | 5 |
+| step | a rising and a falling 1.8 V step as cell 0 opens, cell 1 read, against cell 1 written at the final level with no step | error_mv | 322 s | 6 (the five corners, and ss_cold at 125 C for step_error_slow_hot) |
 | droop | a low and a high cell written again with the same history before each hold, read after 1 us, 20 us and 100 us at 125 C, the clock stopped in the holds | droop_mv, droop_100us_mv | 188 s | 5 |
 | reread | three cells written after a trip in the first slot, each read twice | reread_mv | 106 s at xtrtol 7, 157 to 164 s at sf_cold and ss_cold with its own xtrtol 1 | 5 |
 | power | a 1 MHz sine written at 50 MHz, supplies averaged over 50 slots | power_mw | 194 s | 1 |
@@ -106,7 +107,7 @@ Each bench is a plain ngspice deck in benches/ that includes analog/channel.spic
 | trigger | the sequencer in Icarus, trips of 0.5 to 30 ns at six clock phases | missed_pulses, wrong_post_counts | 2 s | 1 |
 | write_buffer_ac, ref_buffer_settle | the buffers' bandwidth, slew and gain, and the ref line's settling (no row, so CI does not run them) | ugb_mhz and others | 20 s, 33 s | 0 |
 
-At these figures the simulations of one CI run add up to about 4.3 CPU-hours before the INL and reread benches set xtrtol 1, against the budget of 3, an open item. The CI run named under Results took 4.5 CPU-hours of user time in all (16180 s, the builds, DRC, LVS and extraction included) and 37.4 minutes on 8 cores. The last `.ci/run`, on a clean clone of commit 50e2f57 (2026-12-21, same figures, exit 0), took 42.4 minutes on 8 cores against the aim of 30, and 5.1 CPU-hours of user time (18309 s, nearly all of it simulation) against the budget of 3. The select path was made leaner (the delay cell shifts its own select, the kit's smallest buffers drive it), which cut a channel transient from 542 CPU seconds (commit da260b1) to 225, and the drawn blocks are simulated with their parallel fingers merged. The accuracy of the step, pedestal and INL benches costs the most: they set xtrtol 1, which took the step bench at ff_hot from 197 to 313 CPU seconds.
+At these figures the simulations of one CI run add up to about 4.3 CPU-hours before the INL and reread benches set xtrtol 1, against the budget of 3, an open item. The run named under Results, `make test` in a work tree of commit c1e071d with up to two other simulations beside it, took 2.84 CPU-hours of user time in all (10222 s, the builds, DRC, LVS and extraction included) and 24.0 minutes on 8 cores. `.ci/run` on clean clones of commits e00c8f0 and 50e2f57 (2026-12-21), with the same benches but for the step bench's sixth run, took 4.5 and 5.1 CPU-hours (16180 s and 18309 s) and 37.4 and 42.4 minutes; the cause of the difference was not isolated. The select path was made leaner (the delay cell shifts its own select, the kit's smallest buffers drive it), which cut a channel transient from 542 CPU seconds (commit da260b1) to 225, and the drawn blocks are simulated with their parallel fingers merged. The accuracy of the step, pedestal and INL benches costs the most: they set xtrtol 1, which took the step bench at ff_hot from 197 to 313 CPU seconds.
 
 ## Runs outside CI
 
@@ -126,11 +127,11 @@ CI simulates at reltol 1e-3 and the configuration's xtrtol of 7 (signoff/cairn.t
 
 ### Crossings of the ranges
 
-`make crossings` (commit 909122a, the ref buffer's four runs again on 468b901 after its compensation changed) ran each block's shortest benches at ss_cold, at ff_hot with a 3.0 V supply, at ss with the passives at their fast extreme (ss_passives_fast) and at ff with the passives at their slow extreme (ff_passives_slow). Every row held at every crossing.
+`make crossings` (commit 909122a, the ref buffer's four runs again on 468b901 after its compensation changed, and the write buffer's on c1e071d after its input pair changed) ran each block's shortest benches at ss_cold, at ff_hot with a 3.0 V supply, at ss with the passives at their fast extreme (ss_passives_fast) and at ff with the passives at their slow extreme (ff_passives_slow). Every row held at every crossing.
 
 | Row | Worst at the crossings | Where |
 |---|---|---|
-| write_buffer_stability | 58.98 deg | ff_hot at 3.0 V |
+| write_buffer_stability | 57.84 deg | ff_hot at 3.0 V |
 | ref_buffer_stability | 67.78 deg | ff_hot at 3.0 V |
 | read_amp_stability | 64.44 deg | ss_cold |
 | read_amp_gain_low, read_amp_gain_high | 79.36 dB, 75.19 dB | ff_passives_slow, ff_hot at 3.0 V |
@@ -141,22 +142,22 @@ CI simulates at reltol 1e-3 and the configuration's xtrtol of 7 (signoff/cairn.t
 
 ### INL under mismatch
 
-`make inl-mismatch` gives the INL of the nine-level bench under five mismatch seeds a corner. tt ran on commit 909122a and ss_cold and ff_hot on 878f77b, the seeds of the last two side by side, all before the INL bench set xtrtol 1 for itself, which lowered its figure at ff_hot by 0.23 mV without mismatch.
+`make inl-mismatch` gives the INL of the nine-level bench under five mismatch seeds a corner. Its commands ran on commit c1e071d on 2026-12-22, the three corners side by side, with the INL bench at its own xtrtol of 1.
 
 | Corner | inl_mv, five seeds | inl_5mhz_mv (stretch), five seeds |
 |---|---|---|
-| tt | 0.86 to 1.25 | 0.62 to 1.82 |
-| ss_cold | 0.83 to 1.20 | 1.93 to 3.20 |
-| ff_hot | 1.48 to 1.81 | 1.17 to 1.51 |
+| tt | 0.82 to 1.06 | 0.62 to 0.89 |
+| ss_cold | 0.64 to 0.93 | 1.81 to 3.07 |
+| ff_hot | 1.27 to 1.60 | 0.76 to 1.17 |
 
 ### Block runs
 
 | Run | Figures |
 |---|---|
 | make read-amp-runs (commit 909122a) | one read settles to 35 uV at tt and 25 uV at ff_hot by the ADC's 2 MHz sample, and to 0.44 mV and 2.67 mV by a 5 MHz one; gain 75.2 to 89.0 dB and margin 62.9 to 64.4 deg at the crossings |
-| make write-buffer-runs (commit 468b901) | unity-gain bandwidth 80.3 (fs_hot) to 100.4 MHz (sf_cold), slew 253 (ss_cold) to 354 V/us (ff_hot), gain 70.1 to 98.5 dB, write line 0.28 to 0.50 mV from its final value 14 ns after a cell closes on a 1.8 V step, offset step where the pairs hand over 0.52 to 1.25 mV without mismatch and 1.8 mV sigma under 30 seeds at tt |
+| make write-buffer-runs (commit c1e071d) | unity-gain bandwidth 80.4 (fs_hot) to 100.5 MHz (sf_cold), slew 256 (ss_cold) to 367 V/us (ff_hot), gain 71.2 to 98.5 dB, the write line 0.28 to 0.47 mV from its final value and the cell 0.28 to 0.50 mV off when a cell opens 20 ns after it closed on a 1.8 V step, offset step where the pairs hand over 0.45 to 1.10 mV without mismatch; and 1.56 mV sigma under 30 seeds at tt (`signoff sim` of bench write_buffer_offset with `--samples 30`, same commit) |
 | make select-path (commit 468b901) | device voltages of the select path at 3.6 V up to 3.88 V (level shifter) and 3.87 V (delay cell), and the reset switch off 0.61 (sf_cold) to 0.91 ns (tt) before the bottom switch turns on |
-| make device-voltages (commit 909122a) | the largest device voltages of each block at 3.6 V, in the datasheet's exposure table |
+| make device-voltages (commit 8467cc7) | the largest device voltages of each block at 3.6 V, in the datasheet's exposure table |
 
 ## Files
 

@@ -34,8 +34,8 @@ XMb19 clamp_p clamp_p vss vss sg13_hv_nmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps
 * input pairs
 * about 150 um2 a device, as in the mirror below, for the offset step where the pairs hand over.
 * The PMOS pair alone settles a falling step near 0.5 V, in strong inversion, so it is short and
-* wide for its gm: slow transistors at 125 C and 3.0 V, with the largest Miller caps, give the loop
-* its lowest crossover there (84 MHz)
+* wide for its gm: with slow transistors at 125 C and 3.0 V and the Miller caps at their largest,
+* the loop crosses over at 84 MHz there
 XMn1 fold_top1 inn tail_n vss sg13_hv_nmos w=62u l=2.4u ng=4 as=16.43p ad=11.78p ps=95.12u pd=63.52u
 XMn2 fold_top2 inp tail_n vss sg13_hv_nmos w=62u l=2.4u ng=4 as=16.43p ad=11.78p ps=95.12u pd=63.52u
 XMn3 tail_n ib vss vss sg13_hv_nmos w=144u l=2u ng=12 as=30.96p ad=27.36p ps=173.16u pd=148.56u

@@ -122,5 +122,5 @@ Each failure met while building the channel, with its cause and its fix. The run
      - Not isolated. The same deck at ngspice's own xtrtol of 1 runs through.
      - The reread bench sets xtrtol 1 for itself, which gives 2.51 mV at sf_cold and moves ss_cold from 3.26 to 3.08 mV, close to the 3.06 mV of reltol 1e-4.
    * - With slow transistors at 125 C and 3.0 V, the cell written one slot after a falling 1.8 V step read 1.92 mV off (bench step, row step_error_slow_hot, signoff sim on commit 2980397), against the specification's 1.5 mV. No listed corner is slow and hot.
-     - The write line settled linearly from about 0.4 V with a 2.2 ns time constant. Near 0.5 V the PMOS input pair works alone, in strong inversion at 0.39 V over threshold, and with the Miller caps at their slow extreme the loop crossed over at 72 MHz, the lowest of any corner.
+     - The write line settled linearly from about 0.4 V with a 2.2 ns time constant. Near 0.5 V the PMOS input pair works alone, in strong inversion at 0.39 V over threshold, and with the Miller caps at their slow extreme the loop crossed over at 72 MHz there, against 88 MHz at ff_hot.
      - The PMOS pair is shorter and wider at the same area (140 by 1.05 um against 122 by 1.2 um), which raises its gm by about 15 % and the crossover at 0.5 V to 84 MHz. The step bench gives 0.99 mV there and 0.56 to 0.98 mV at the five corners; the write buffer's phase margin at ff_hot falls from 57.3 to 56.1 degrees (signoff sim runs on commit c1e071d).

@@ -141,7 +141,7 @@ device-voltages: sequencer merged
 
 # the write buffer's block benches, outside CI: its bandwidth, slew and gain, the write line's
 # settling after a cell closes on a 1.8 V step, and the offsets at both ends of the range with the
-# step where the pairs hand over
+# step where the pairs hand over, at every corner and under 30 mismatch seeds at tt
 write-buffer-runs: sequencer merged
 	mkdir -p $(BUILD)/write_buffer_runs
 	{ cat signoff/cairn.toml; \
@@ -154,7 +154,10 @@ write-buffer-runs: sequencer merged
 	    signoff sim $(BUILD)/write_buffer_runs/cairn.toml $$bench --corner $$corner -j 1 \
 	      --out $(BUILD)/write_buffer_runs/$$bench-$$corner >> $(BUILD)/write_buffer_runs/figures.txt 2>&1 || status=1; \
 	  done; \
-	done; cat $(BUILD)/write_buffer_runs/figures.txt; exit $$status
+	done; \
+	signoff sim $(BUILD)/write_buffer_runs/cairn.toml write_buffer_offset --corner tt --samples 30 -j 1 \
+	  --out $(BUILD)/write_buffer_runs/write_buffer_offset-tt-mismatch >> $(BUILD)/write_buffer_runs/figures.txt 2>&1 || status=1; \
+	cat $(BUILD)/write_buffer_runs/figures.txt; exit $$status
 
 # INL under five mismatch seeds at the typical corner and both extremes, outside CI; SIM_JOBS runs
 # the seeds of a corner side by side

@@ -155,7 +155,7 @@ CI simulates at reltol 1e-3 and the configuration's xtrtol of 7 (signoff/cairn.t
 | Run | Figures |
 |---|---|
 | make read-amp-runs (commit 909122a) | one read settles to 35 uV at tt and 25 uV at ff_hot by the ADC's 2 MHz sample, and to 0.44 mV and 2.67 mV by a 5 MHz one; gain 75.2 to 89.0 dB and margin 62.9 to 64.4 deg at the crossings |
-| make write-buffer-runs (commit c1e071d) | unity-gain bandwidth 80.4 (fs_hot) to 100.5 MHz (sf_cold), slew 256 (ss_cold) to 367 V/us (ff_hot), gain 71.2 to 98.5 dB, the write line 0.28 to 0.47 mV from its final value and the cell 0.28 to 0.50 mV off when a cell opens 20 ns after it closed on a 1.8 V step, offset step where the pairs hand over 0.45 to 1.10 mV without mismatch and 1.56 mV sigma under 30 seeds at tt (the target's seeds ran again with it on 2026-12-22, after it took them in, with the same figures) |
+| make write-buffer-runs (commit c1e071d) | unity-gain bandwidth 80.4 (fs_hot) to 100.5 MHz (sf_cold), slew 256 (ss_cold) to 367 V/us (ff_hot), gain 71.2 to 98.5 dB, the write line 0.28 to 0.47 mV from its final value and the cell 0.28 to 0.50 mV off when a cell opens 20 ns after it closed on a 1.8 V step, offset step where the pairs hand over 0.45 to 1.10 mV without mismatch and 1.56 mV sigma under 30 seeds at tt (the whole target again on commit 5a0437e, which adds the seeds to it, with the same figures) |
 | make select-path (commit 468b901) | device voltages of the select path at 3.6 V up to 3.88 V (level shifter) and 3.87 V (delay cell), and the reset switch off 0.61 (sf_cold) to 0.91 ns (tt) before the bottom switch turns on |
 | make device-voltages (commit 8467cc7) | the largest device voltages of each block at 3.6 V, in the datasheet's exposure table |
 

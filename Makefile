@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all lock sequencer trigger-pulse channel test pytest signoff pending clean tolerance crossings inl-mismatch write-buffer-runs merged bench-cpu
+.PHONY: all lock sequencer trigger-pulse channel test pytest signoff pending clean tolerance crossings inl-mismatch startup write-buffer-runs merged bench-cpu
 
 all: sequencer
 
@@ -158,6 +158,19 @@ write-buffer-runs: sequencer merged
 	signoff sim $(BUILD)/write_buffer_runs/cairn.toml write_buffer_offset --corner tt --samples 30 -j 1 \
 	  --out $(BUILD)/write_buffer_runs/write_buffer_offset-tt-mismatch >> $(BUILD)/write_buffer_runs/figures.txt 2>&1 || status=1; \
 	cat $(BUILD)/write_buffer_runs/figures.txt; exit $$status
+
+# the time from power-up to valid writes, with each supply first, from 0 V in 100 ns, at tt, ss_cold
+# and ff_hot, outside CI; SIM_JOBS runs the two orders of a corner side by side
+startup: sequencer merged
+	mkdir -p $(BUILD)/startup
+	{ cat signoff/cairn.toml; \
+	  printf '\n[[bench]]\nname = "startup"\ndeck = "benches/startup.sp"\npost = "python3 -m measure.startup"\n'; \
+	} > $(BUILD)/startup/cairn.toml
+	status=0; : > $(BUILD)/startup/figures.txt; \
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(BUILD)/startup/cairn.toml startup --corner $$corner --at vdd_first=1,0 -j $(SIM_JOBS) \
+	    --out $(BUILD)/startup/$$corner >> $(BUILD)/startup/figures.txt 2>&1 || status=1; \
+	done; cat $(BUILD)/startup/figures.txt; exit $$status
 
 # INL under five mismatch seeds at the typical corner and both extremes, outside CI; SIM_JOBS runs
 # the seeds of a corner side by side

@@ -77,7 +77,7 @@ Ports
      - 50 MHz
    * - rst_n
      - in
-     - Asynchronous reset, active low
+     - Asynchronous reset, active low. After power-up, hold rst_n low until the bias currents and the write buffer have settled, which takes up to 0.87 us from the supplies reaching their range, with the bias currents and vref coming up with vdd (`make startup` on commit 7fd9098, with a 1.4 V input: the last write more than 0.5 mV from the cell's settled sample came 0.68 to 0.87 us after the supplies were in range, at tt, ss_cold and ff_hot, with vdd or vdd_logic first, each from 0 V in 100 ns). Cells written before then are not valid, although full may be high.
    * - trigger
      - in
      - Asynchronous, any width. Its rising edge is captured in a flip-flop of its own, so a trip shorter than a clock period is kept.
@@ -170,7 +170,7 @@ The read path needs a clock of both wr and rd low, with rst high, before the fir
 
 The reset switch opens first. The bottom switch closes in the same clock on its delayed edge, and the top gate a clock later, so the island's charge is what the loop reads. The reset switch is off 0.61 to 0.91 ns before the bottom switch of a held 0.5 V cell turns on, over the five corners (bench select_read, row read_start_margin, full sign-off run named in the README). adc_sample falls a clock before the bottom switch opens, which is the moment the loop opens. The bottom switch opens first while the loop still holds the island, and the top gate opens after it.
 
-The reset switch is a single NMOS matched to the bottom switch. When the bottom switch closes it takes its channel charge from the island and the summing node. When the reset switch opens just before, it leaves about the same charge there. A read therefore adds little offset, and it leaves the cell's charge close to what it was, so a cell can be read again.
+The reset switch is a single NMOS matched to the bottom switch. When the bottom switch closes it takes its channel charge from the island and the summing node. When the reset switch opens just before, it leaves about the same charge there. A read therefore adds little offset. Each read moves the cell's charge, so a second read of a cell differs from the first by up to 3.13 mV (row reread, missed at every corner in the full sign-off run named in the README).
 
 Exposure
 --------

@@ -153,7 +153,7 @@ The changes made after the first channel (exact read instant and clock, one INL 
    * - 18
      - KLU is refused by .noise, and the configuration's options reach every simulation.
      - moderate
-     - KLU is set in benches/harness.spice, which only the transient decks include.
+     - KLU is set in benches/fixture.spice, which only the transient decks include.
      - Row ``noise``, run.
    * - 19
      - A figure below 3.2 % of a lone maximum is judged as missing its unit prefix, so a good extracted droop near 60 uV would fail.
@@ -278,3 +278,8 @@ Case from a later run
      - serious
      - A shorter, wider PMOS input pair of the same area.
      - Row ``step_error_slow_hot``, run.
+   * - 30
+     - The datasheet gave no time from power-up to valid writes, and said a cell can be read again, though row reread is missed.
+     - moderate
+     - The rst_n row gives the start-up time, and Reading the reread change.
+     - ``make startup``, run.

@@ -124,3 +124,6 @@ Each failure met while building the channel, with its cause and its fix. The run
    * - With slow transistors at 125 C and 3.0 V, the cell written one slot after a falling 1.8 V step read 1.92 mV off (bench step, row step_error_slow_hot, signoff sim on commit 2980397), against the specification's 1.5 mV. No listed corner is slow and hot.
      - The write line settled linearly from about 0.4 V with a 2.2 ns time constant. Near 0.5 V the PMOS input pair works alone, in strong inversion at 0.39 V over threshold, and with the Miller caps at their slow extreme the loop crossed over at 72 MHz there, against 88 MHz at ff_hot.
      - The PMOS pair is shorter and wider at the same area (140 by 1.05 um against 122 by 1.2 um), which raises its gm by about 15 % and the crossover at 0.5 V to 84 MHz. The step bench gives 0.99 mV there and 0.56 to 0.98 mV at the five corners; the write buffer's phase margin at ff_hot falls from 57.3 to 56.1 degrees (signoff sim runs on commit c1e071d).
+   * - The datasheet gave no time from power-up to valid writes, and said that a read leaves a cell's charge close to what it was, so a cell can be read again.
+     - Neither statement came from a run. No bench started the channel from 0 V, and the reread row is missed at every corner, up to 3.13 mV, more than the INL row's 2.5 mV. After the supplies come up the write line falls to near 0 V for 0.09 to 0.29 us before it rises to the input (bench startup); why the write buffer does so was not isolated.
+     - The start-up bench (`make startup` on commit 7fd9098) gives the last write more than 0.5 mV off at 0.68 to 0.87 us after both supplies are in range, while full rises at 0.37 to 0.39 us. The datasheet's rst_n row gives 0.87 us, and Reading gives the reread change.

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import channel, droop, inl, pedestal, reread, step, waves
+from measure import channel, droop, inl, pedestal, reread, startup, step, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP = 0.5e-9
@@ -363,3 +363,61 @@ def test_reread_needs_two_reads_of_every_cell(tmp_path):
     reads = [(cell, 1e-6 + 500e-9 * cell, 1.0) for cell in range(3)] + [(0, 3e-6, 1.0)]
     with pytest.raises(waves.RecordError):
         reread.compute(roundtrip(build(writes, reads), tmp_path))
+
+
+# start-up
+
+SLOT = 20e-9
+FIRST_WRITE = 300e-9
+# vdd ramps over the first 100 ns and vdd_logic over the next, so vdd_logic enters its range last
+IN_RANGE = 100e-9 + 100e-9 * (startup.LOGIC_MIN - startup.ROUND_OFF) / 1.2
+
+
+def startup_record(errors, laps=5):
+    """Writes round the column from 300 ns, each sample 0.4 V plus its error, given by write number;
+    vdd rises over the first 100 ns and vdd_logic over the next, and full rises at the 16th write."""
+    count = laps * waves.CELLS
+    record = build([(index % waves.CELLS, FIRST_WRITE + SLOT * index, 1.4) for index in range(count)], [])
+    time = record["time"]
+    record["supply"] = np.clip(time / 100e-9, 0, 1) * VDD
+    record["logic_supply"] = np.clip((time - 100e-9) / 100e-9, 0, 1) * 1.2
+    record["full_flag"] = np.where(time > FIRST_WRITE + SLOT * 15 + 5e-9, 1.2, 0.0)
+    for cell in range(waves.CELLS):
+        record[f"cell{cell}"] = np.zeros_like(time)
+    for index in range(count):
+        instant = FIRST_WRITE + SLOT * index
+        record[f"cell{index % waves.CELLS}"][time >= instant + 2e-9] = 0.4 + errors.get(index, 0.0)
+    return record
+
+
+@pytest.mark.parametrize("late, counted", [(0.0006, True), (-0.0006, True), (0.0004, False)])
+def test_startup_settles_at_the_last_write_past_tolerance(tmp_path, late, counted):
+    errors = {index: -1.0 for index in range(10)}
+    errors.update({index: 0.0002 for index in range(10, 40)})
+    errors[30] = late
+    figures = startup.compute(roundtrip(startup_record(errors), tmp_path))
+    last = 30 if counted else 9
+    assert figures["settle_us"] == pytest.approx(1e6 * (FIRST_WRITE + SLOT * last - IN_RANGE), abs=1e-3)
+    assert figures["first_write_us"] == pytest.approx(1e6 * (FIRST_WRITE - IN_RANGE), abs=1e-3)
+    assert figures["full_us"] == pytest.approx(1e6 * (FIRST_WRITE + SLOT * 15 + 5e-9 - IN_RANGE), abs=1e-3)
+    assert figures["worst_error_mv"] == pytest.approx(1000.0, abs=1e-3)
+
+
+def test_startup_needs_a_settled_last_lap(tmp_path):
+    errors = {index: -1.0 for index in range(10)}
+    errors[4 * waves.CELLS + 3] = 0.0001
+    with pytest.raises(waves.RecordError):
+        startup.compute(roundtrip(startup_record(errors), tmp_path))
+
+
+def test_startup_needs_writes_before_the_channel_settles(tmp_path):
+    with pytest.raises(waves.RecordError):
+        startup.compute(roundtrip(startup_record({}), tmp_path))
+
+
+@pytest.mark.parametrize("supply, level", [("supply", None), ("logic_supply", 1.0)])
+def test_startup_needs_supplies_that_rise_into_their_range(tmp_path, supply, level):
+    record = startup_record({index: -1.0 for index in range(10)})
+    record[supply] = np.full_like(record["time"], VDD) if level is None else np.minimum(record[supply], level)
+    with pytest.raises(waves.RecordError):
+        startup.compute(roundtrip(record, tmp_path))

@@ -72,6 +72,7 @@ The runs that CI does not make are make targets. Their figures are recorded belo
 | write-buffer-runs | the write line's settling after a cell closes on a 1.8 V step, and the write buffer's offset, at every corner |
 | select-path | the select path's device voltages at 3.6 V and the reset switch's lead at the start of a read |
 | device-voltages | the largest abs(Vgs), abs(Vgd) and abs(Vds) of every block at 3.6 V (sf_cold and ff_hot) |
+| startup | the time from power-up to valid writes, with vdd or vdd_logic first, at tt, ss_cold and ff_hot (SIM_JOBS runs the two orders side by side) |
 | bench-cpu | every bench once at tt, one at a time, with its CPU time |
 | column-picture, read-amp-picture | the layout pictures in doc/ from the built GDS |
 
@@ -106,6 +107,7 @@ Each bench is a plain ngspice deck in benches/ that includes analog/channel.spic
 | column_hold | the extracted column alone, a cell's droop (column.toml) | droop_mv | 7 s | 5 |
 | trigger | the sequencer in Icarus, trips of 0.5 to 30 ns at six clock phases | missed_pulses, wrong_post_counts | 2 s | 1 |
 | write_buffer_ac, ref_buffer_settle | the buffers' bandwidth, slew and gain, and the ref line's settling (no row, so CI does not run them) | ugb_mhz and others | 20 s, 33 s | 0 |
+| startup | both supplies from 0 V in 100 ns, one after the other, reset released 45 ns later, 1.4 V written round the column until 3.4 us (`make startup`, no row) | settle_us, full_us, first_write_us, worst_error_mv | 344 s with vdd first, 350 s with vdd_logic first, side by side with three other simulations (2026-12-22, commit 7fd9098) | 0 |
 
 At these figures the simulations of one CI run add up to about 4.3 CPU-hours before the INL and reread benches set xtrtol 1, against the budget of 3, an open item. The run named under Results, `make test` in a work tree of commit c1e071d with up to two other simulations beside it, took 2.84 CPU-hours of user time in all (10222 s, the builds, DRC, LVS and extraction included) and 24.0 minutes on 8 cores. `.ci/run` on clean clones of commits e00c8f0 and 50e2f57 (2026-12-21), with the same benches but for the step bench's sixth run, took 4.5 and 5.1 CPU-hours (16180 s and 18309 s) and 37.4 and 42.4 minutes; the cause of the difference was not isolated. `.ci/run` on a clean clone of commit 2bfcb21 with an empty HOME (2026-12-22, nothing else running) took 2.61 CPU-hours of user time (9384 s) and 21.5 minutes on 8 cores. The last, on a clean clone of commit 80fa0f9 (2026-12-22, nothing else running, the same figures and verdicts, exit 0), took 22.8 minutes on 8 cores against the aim of 30, and 2.77 CPU-hours of user time (9956 s, nearly all of it simulation) against the budget of 3. The select path was made leaner (the delay cell shifts its own select, the kit's smallest buffers drive it), which cut a channel transient from 542 CPU seconds (commit da260b1) to 225, and the drawn blocks are simulated with their parallel fingers merged. The accuracy of the step, pedestal and INL benches costs the most: they set xtrtol 1, which took the step bench at ff_hot from 197 to 313 CPU seconds.
 
@@ -158,6 +160,7 @@ CI simulates at reltol 1e-3 and the configuration's xtrtol of 7 (signoff/cairn.t
 | make write-buffer-runs (commit c1e071d) | unity-gain bandwidth 80.4 (fs_hot) to 100.5 MHz (sf_cold), slew 256 (ss_cold) to 367 V/us (ff_hot), gain 71.2 to 98.5 dB, the write line 0.28 to 0.47 mV from its final value and the cell 0.28 to 0.50 mV off when a cell opens 20 ns after it closed on a 1.8 V step, offset step where the pairs hand over 0.45 to 1.10 mV without mismatch and 1.56 mV sigma under 30 seeds at tt (the whole target again on commit 5a0437e, which adds the seeds to it, with the same figures) |
 | make select-path (commit 468b901) | device voltages of the select path at 3.6 V up to 3.88 V (level shifter) and 3.87 V (delay cell), and the reset switch off 0.61 (sf_cold) to 0.91 ns (tt) before the bottom switch turns on |
 | make device-voltages (commit 8467cc7) | the largest device voltages of each block at 3.6 V, in the datasheet's exposure table |
+| make startup (commit 7fd9098, SIM_JOBS=2) | with a 1.4 V input, the last write more than 0.5 mV (the write line's share of the step error) from the cell's settled sample came 0.68 (tt, vdd first) to 0.87 us (ss_cold, vdd_logic first) after both supplies were in range, and full rose 0.37 to 0.39 us after the supplies were in range; the datasheet's rst_n row gives 0.87 us |
 
 ## Files
 
@@ -167,7 +170,7 @@ CI simulates at reltol 1e-3 and the configuration's xtrtol of 7 (signoff/cairn.t
 | layout/ | KLayout scripts that draw the column and the read amplifier's two cells from the kit's PCells, and merge.py, which joins parallel fingers in an extracted netlist |
 | rtl/ | The sequencer |
 | tb/ | The sequencer's co-simulation wrapper and its trigger testbench |
-| benches/ | ngspice benches, the ADC model, the shared bench harness and the configuration of the read amplifier's own runs |
+| benches/ | ngspice benches, the ADC model, the shared bench fixture and harness and the configuration of the read amplifier's own runs |
 | measure/ | Measurement scripts that the benches call |
 | tests/ | pytest cases of the scripts and the netlists, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configurations, the locked limits and the open items |

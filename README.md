@@ -13,7 +13,7 @@ Cairn is one channel of voltage-write, voltage-read analog memory for a power-ma
 
 ## Results
 
-All figures are from one run: `make test` in a work tree of commit c1e071d (2026-12-22, 24.0 minutes on 8 cores), which ended SIGNOFF OPEN for cairn and SIGNOFF PASS for column and read_amp. `.ci/run` on a clean clone of commit 2bfcb21 (the same circuits and benches) gave the same figures and verdicts, exit 0. Worst is over every corner the row names, and the range runs over its corners and seeds. The netlists column says what the bench simulated: "extracted" where every block in it is drawn (the column and the read amplifier) and simulated from its extracted netlist with merged fingers, "extracted + schematic" where the write buffer, the ref buffer or the select path also come from their schematics. trigger_pulse and post_count come from the sequencer's RTL in Icarus. Rows of the model, the logic bench and the sequencer's flow are not built yet and are listed in signoff/pending.
+All figures are from one run: `make test` in a work tree of commit c1e071d (2026-12-22, 24.0 minutes on 8 cores), which ended SIGNOFF OPEN for cairn and SIGNOFF PASS for column and read_amp. `.ci/run` on clean clones of commits 2bfcb21 and ce87012 (the same circuits; since commit 7fd9098 the harness's fixed part is a file of its own) gave the same figures and verdicts, exit 0. Worst is over every corner the row names, and the range runs over its corners and seeds. The netlists column says what the bench simulated: "extracted" where every block in it is drawn (the column and the read amplifier) and simulated from its extracted netlist with merged fingers, "extracted + schematic" where the write buffer, the ref buffer or the select path also come from their schematics. trigger_pulse and post_count come from the sequencer's RTL in Icarus. Rows of the model, the logic bench and the sequencer's flow are not built yet and are listed in signoff/pending.
 
 | Row | What | Limit | Worst | Where | Netlists | Status |
 |---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ Each bench is a plain ngspice deck in benches/ that includes analog/channel.spic
 | write_buffer_ac, ref_buffer_settle | the buffers' bandwidth, slew and gain, and the ref line's settling (no row, so CI does not run them) | ugb_mhz and others | 20 s, 33 s | 0 |
 | startup | both supplies from 0 V in 100 ns, one after the other, reset released 45 ns later, 1.4 V written round the column until 3.4 us (`make startup`, no row) | settle_us, full_us, first_write_us, worst_error_mv | 344 s with vdd first, 350 s with vdd_logic first, side by side with three other simulations (2026-12-22, commit 7fd9098) | 0 |
 
-At these figures the simulations of one CI run add up to about 4.3 CPU-hours before the INL and reread benches set xtrtol 1, against the budget of 3, an open item. The run named under Results, `make test` in a work tree of commit c1e071d with up to two other simulations beside it, took 2.84 CPU-hours of user time in all (10222 s, the builds, DRC, LVS and extraction included) and 24.0 minutes on 8 cores. `.ci/run` on clean clones of commits e00c8f0 and 50e2f57 (2026-12-21), with the same benches but for the step bench's sixth run, took 4.5 and 5.1 CPU-hours (16180 s and 18309 s) and 37.4 and 42.4 minutes; the cause of the difference was not isolated. `.ci/run` on a clean clone of commit 2bfcb21 with an empty HOME (2026-12-22, nothing else running) took 2.61 CPU-hours of user time (9384 s) and 21.5 minutes on 8 cores. The last, on a clean clone of commit 80fa0f9 (2026-12-22, nothing else running, the same figures and verdicts, exit 0), took 22.8 minutes on 8 cores against the aim of 30, and 2.77 CPU-hours of user time (9956 s, nearly all of it simulation) against the budget of 3. The select path was made leaner (the delay cell shifts its own select, the kit's smallest buffers drive it), which cut a channel transient from 542 CPU seconds (commit da260b1) to 225, and the drawn blocks are simulated with their parallel fingers merged. The accuracy of the step, pedestal and INL benches costs the most: they set xtrtol 1, which took the step bench at ff_hot from 197 to 313 CPU seconds.
+At these figures the simulations of one CI run add up to about 4.3 CPU-hours before the INL and reread benches set xtrtol 1, against the budget of 3, an open item. The run named under Results, `make test` in a work tree of commit c1e071d with up to two other simulations beside it, took 2.84 CPU-hours of user time in all (10222 s, the builds, DRC, LVS and extraction included) and 24.0 minutes on 8 cores. `.ci/run` on clean clones of commits e00c8f0 and 50e2f57 (2026-12-21), with the same benches but for the step bench's sixth run, took 4.5 and 5.1 CPU-hours (16180 s and 18309 s) and 37.4 and 42.4 minutes; the cause of the difference was not isolated. `.ci/run` on a clean clone of commit 2bfcb21 with an empty HOME (2026-12-22, nothing else running) took 2.61 CPU-hours of user time (9384 s) and 21.5 minutes on 8 cores. On a clean clone of commit 80fa0f9 (2026-12-22, nothing else running, the same figures and verdicts, exit 0) it took 2.77 CPU-hours (9956 s) and 22.8 minutes. The last, on a clean clone of commit ce87012 (2026-12-22, nothing else running, the same figures and verdicts, exit 0), took 23.0 minutes on 8 cores against the aim of 30, and 2.81 CPU-hours of user time (10105 s, nearly all of it simulation) against the budget of 3. The select path was made leaner (the delay cell shifts its own select, the kit's smallest buffers drive it), which cut a channel transient from 542 CPU seconds (commit da260b1) to 225, and the drawn blocks are simulated with their parallel fingers merged. The accuracy of the step, pedestal and INL benches costs the most: they set xtrtol 1, which took the step bench at ff_hot from 197 to 313 CPU seconds.
 
 ## Runs outside CI
 

@@ -146,6 +146,7 @@ LINE_PMOS_Y = TBUS_Y - 1.3 - height(LINE_PMOS)
 WL_Y = LINE_NMOS_Y - 0.9
 RL_Y = BOTTOM_Y + height(BUS_NMOS) + 0.9
 BUS_START = SWITCH_NMOS_X - GATE_OFFSET
+TIE_X = SWITCH_LEFT + 1.6
 
 
 def draw_cell():
@@ -247,6 +248,15 @@ def draw_switches():
         place(cell, "ptap1", nmos_x, tap_y, w="4u", l="0.78u")
         rect(cell, "m1", left + 0.4, tap_y + 0.14, nmos_x + 1.0, tap_y + 0.64)
         via(cell, left + 0.6, tap_y + 0.39, "m1", "m2")
+
+    # and a strip beside each, so that every part of their active lies within 20 um of a tie (LU.b);
+    # at the right end, the nearest of the cells' ties are 41 um away
+    for bottom, device in ((BOTTOM_Y, BUS_NMOS), (LINE_NMOS_Y, LINE_NMOS)):
+        length = height(device) - 2.0
+        place(cell, "ptap1", TIE_X, bottom + 1.0, w="0.78u", l=f"{length}u")
+        centre = bottom + 1.0 + length / 2
+        rect(cell, "m1", left + 0.4, centre - 0.25, TIE_X + 0.39, centre + 0.25)
+        via(cell, left + 0.6, centre, "m1", "m2")
     return cell
 
 

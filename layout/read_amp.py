@@ -213,6 +213,14 @@ class Channel:
         return self.base + 0.6 + len(self.nets) * PITCH
 
 
+def apart(other, low, high):
+    """Least distance of two Metal3 drops' centres: 0.4 um drops keep 0.21 um apart (M3.b), and 0.24 um
+    where they run side by side for more than 1 um (M3.e; taken here from 0.9 um). A drop's metal lies 0.25 um
+    inside its span."""
+    run = min(high, other[3]) - max(low, other[2]) - 0.5
+    return 0.64 if run > 0.9 else 0.62
+
+
 class Wiring:
     """Pins of every net, each dropped on Metal3 to its channel's trunk; Metal5 joins a net's trunks.
 
@@ -253,7 +261,8 @@ class Wiring:
             low, high = min(y, trunk_y) - 0.45, max(y, trunk_y) + 0.45
             for x in choices:
                 clash = [other for other in drops if other[2] < high and low < other[3]
-                         and abs(other[0] - x) < 0.62 and not (other[1] == net and abs(other[0] - x) < 1e-6)]
+                         and abs(other[0] - x) < apart(other, low, high)
+                         and not (other[1] == net and abs(other[0] - x) < 1e-6)]
                 if not clash:
                     break
             else:

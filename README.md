@@ -47,7 +47,7 @@ All figures are from one run: `make test` in a work tree of commit c1e071d (2026
 | read_amp: read_amp_stability | read amplifier phase margin on its extracted cells | at least 45 deg | 62.9 deg | ss_cold | extracted | met |
 | read_amp: read_amp_regulator_stability | the output cascode's regulator loop | at least 45 deg | 71.3 deg | ff_hot | extracted | met |
 
-The column and the read amplifier's two cells are DRC-clean and LVS-matched in the same run, and the planted faults (the write buffer's Miller cap on a wrong node, a missing via on a cell's bottom plate) fail write_buffer_stability and the column's LVS as they must.
+The column and the read amplifier's two cells are DRC-clean and LVS-matched in the same run, and the planted faults (the write buffer's Miller cap on a wrong node, a missing via on a cell's bottom plate) fail write_buffer_stability and the column's LVS as they must. Two of the kit's rules that the kit's deck, as `signoff` runs it, does not flag on these cells are kept in the drawing: every part of an N+ active outside an NWell lies within 20 um of a substrate tie (LU.b; the column's end switches have a tie strip beside each), and Metal3 lines wider than 0.39 um that run side by side for more than 1 um keep 0.24 um apart (M3.e; the read amplifier's drops). A KLayout reading of both rules' text, run on the cells of commit 55b1f49 and not part of the project, found no part beyond 20 um and no such pair closer than 0.24 um.
 
 ## Commands
 

@@ -129,4 +129,4 @@ Each failure met while building the channel, with its cause and its fix. The run
      - The start-up bench (`make startup` on commit 7fd9098) gives the last write more than 0.5 mV off at 0.68 to 0.87 us after both supplies are in range, while full rises at 0.37 to 0.39 us. The datasheet's rst_n row gives 0.87 us, and Reading gives the reread change.
    * - The kit's latch-up rule LU.b was broken in the column, at the top of the line switches' NMOS at both ends and at the bottom of the bus switch's NMOS at the right end, and the read amplifier's core had two 0.4 um Metal3 drops 0.23 um apart over 3.6 um (M3.e, 0.24 um). The kit's deck, as the sign-off runs it, flagged neither.
      - The line switches' NMOS is 20 um tall and the bus switch's 24 um, with the end cell's ties only between them, so their far ends were up to 21.7 um from a tie, and at the right end, mirrored away from the dummy cell's ties, 25.7 um. The read amplifier's router kept drops 0.62 um apart, centre to centre, which meets the plain space rule (M3.b) only.
-     - A tie strip beside each of those NMOS devices at both ends, on the vss line. The router keeps drops that run side by side for more than 1 um 0.64 um apart; two drops moved, and the read amplifier's phase margin at ss_cold stays 62.9 degrees (signoff sim on the cells of commit 55b1f49).
+     - A tie strip beside each of those NMOS devices at both ends, on the vss line. The router keeps drops 0.64 um apart where they run side by side for more than 0.9 um; two drops moved, and the read amplifier's phase margin at ss_cold stays 62.9 degrees (signoff sim on the cells of commit 55b1f49).

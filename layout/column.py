@@ -243,20 +243,20 @@ def draw_switches():
         via(cell, first, y, "m2", "m3")
         rect(cell, "m3", left, y - 0.3, first + 0.2, y + 0.3)
 
+    def tie(x, y, w, l, stub_end):
+        """A substrate tie w by l um at (x, y), strapped on Metal1 from its middle to the vss line."""
+        place(cell, "ptap1", x, y, w=f"{w:g}u", l=f"{l:g}u")
+        rect(cell, "m1", left + 0.4, y + l / 2 - 0.25, stub_end, y + l / 2 + 0.25)
+        via(cell, left + 0.6, y + l / 2, "m1", "m2")
+
     # substrate ties between the nmos switches
     for tap_y in (RL_Y + 0.8, WL_Y - 1.6):
-        place(cell, "ptap1", nmos_x, tap_y, w="4u", l="0.78u")
-        rect(cell, "m1", left + 0.4, tap_y + 0.14, nmos_x + 1.0, tap_y + 0.64)
-        via(cell, left + 0.6, tap_y + 0.39, "m1", "m2")
+        tie(nmos_x, tap_y, 4, 0.78, nmos_x + 1.0)
 
     # and a strip beside each, so that every part of their active lies within 20 um of a tie (LU.b);
     # at the right end, the nearest of the cells' ties are 41 um away
     for bottom, device in ((BOTTOM_Y, BUS_NMOS), (LINE_NMOS_Y, LINE_NMOS)):
-        length = height(device) - 2.0
-        place(cell, "ptap1", TIE_X, bottom + 1.0, w="0.78u", l=f"{length}u")
-        centre = bottom + 1.0 + length / 2
-        rect(cell, "m1", left + 0.4, centre - 0.25, TIE_X + 0.39, centre + 0.25)
-        via(cell, left + 0.6, centre, "m1", "m2")
+        tie(TIE_X, bottom + 1.0, 0.78, height(device) - 2.0, TIE_X + 0.39)
     return cell
 
 

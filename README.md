@@ -109,7 +109,7 @@ Each bench is a plain ngspice deck in benches/ that includes analog/channel.spic
 | write_buffer_ac, ref_buffer_settle | the buffers' bandwidth, slew and gain, and the ref line's settling (no row, so CI does not run them) | ugb_mhz and others | 20 s, 33 s | 0 |
 | startup | both supplies from 0 V in 100 ns, one after the other, reset released 45 ns later, 1.4 V written round the column until 3.4 us (`make startup`, no row) | settle_us, full_us, first_write_us, worst_error_mv | 344 s with vdd first, 350 s with vdd_logic first, side by side with three other simulations (2026-12-22, commit 7fd9098) | 0 |
 
-At these figures the simulations of one CI run add up to about 4.3 CPU-hours before the INL and reread benches set xtrtol 1, against the budget of 3, an open item. The run named under Results, `make test` in a work tree of commit c1e071d with up to two other simulations beside it, took 2.84 CPU-hours of user time in all (10222 s, the builds, DRC, LVS and extraction included) and 24.0 minutes on 8 cores. `.ci/run` on clean clones of commits e00c8f0 and 50e2f57 (2026-12-21), with the same benches but for the step bench's sixth run, took 4.5 and 5.1 CPU-hours (16180 s and 18309 s) and 37.4 and 42.4 minutes; the cause of the difference was not isolated. `.ci/run` on a clean clone of commit 2bfcb21 with an empty HOME (2026-12-22, nothing else running) took 2.61 CPU-hours of user time (9384 s) and 21.5 minutes on 8 cores. On a clean clone of commit 80fa0f9 (2026-12-22, nothing else running, the same figures and verdicts, exit 0) it took 2.77 CPU-hours (9956 s) and 22.8 minutes. On a clean clone of commit ce87012 (the same figures and verdicts, exit 0) it took 2.81 CPU-hours (10105 s) and 23.0 minutes. On a clean clone of commit d1e06eb (2026-12-22, nothing else running, the same figures and verdicts, exit 0) it took 24.2 minutes on 8 cores and 2.96 CPU-hours of user time (10651 s), with little margin left. The last, on a clean clone of commit f7dfca8 with the column's tie strips and the read amplifier's drop spacing (2026-12-24, nothing else running, the same figures and verdicts, exit 0), took 20.6 minutes on 8 cores against the aim of 30, and 2.50 CPU-hours of user time (8997 s, nearly all of it simulation) against the budget of 3. The select path was made leaner (the delay cell shifts its own select, the kit's smallest buffers drive it), which cut a channel transient from 542 CPU seconds (commit da260b1) to 225, and the drawn blocks are simulated with their parallel fingers merged. The accuracy of the step, pedestal and INL benches costs the most: they set xtrtol 1, which took the step bench at ff_hot from 197 to 313 CPU seconds.
+At these figures the simulations of one CI run add up to about 4.3 CPU-hours before the INL and reread benches set xtrtol 1, against the budget of 3, an open item. The run named under Results, `make test` in a work tree of commit c1e071d with up to two other simulations beside it, took 2.84 CPU-hours of user time in all (10222 s, the builds, DRC, LVS and extraction included) and 24.0 minutes on 8 cores. `.ci/run` on clean clones of commits e00c8f0 and 50e2f57 (2026-12-21), with the same benches but for the step bench's sixth run, took 4.5 and 5.1 CPU-hours (16180 s and 18309 s) and 37.4 and 42.4 minutes; the cause of the difference was not isolated. `.ci/run` on a clean clone of commit 2bfcb21 with an empty HOME (2026-12-22, nothing else running) took 2.61 CPU-hours of user time (9384 s) and 21.5 minutes on 8 cores. On a clean clone of commit 80fa0f9 (2026-12-22, nothing else running, the same figures and verdicts, exit 0) it took 2.77 CPU-hours (9956 s) and 22.8 minutes. On a clean clone of commit ce87012 (the same figures and verdicts, exit 0) it took 2.81 CPU-hours (10105 s) and 23.0 minutes. On a clean clone of commit d1e06eb (2026-12-22, nothing else running, the same figures and verdicts, exit 0) it took 24.2 minutes on 8 cores and 2.96 CPU-hours of user time (10651 s), with little margin left. On a clean clone of commit f7dfca8 with the column's tie strips and the read amplifier's drop spacing (2026-12-24, nothing else running, the same figures and verdicts, exit 0) it took 20.6 minutes and 2.50 CPU-hours (8997 s). The last, on a clean clone of commit 0c0cca5 (2026-12-24, nothing else running, the same figures and verdicts, exit 0), took 20.9 minutes on 8 cores against the aim of 30, and 2.54 CPU-hours of user time (9159 s, nearly all of it simulation) against the budget of 3. The select path was made leaner (the delay cell shifts its own select, the kit's smallest buffers drive it), which cut a channel transient from 542 CPU seconds (commit da260b1) to 225, and the drawn blocks are simulated with their parallel fingers merged. The accuracy of the step, pedestal and INL benches costs the most: they set xtrtol 1, which took the step bench at ff_hot from 197 to 313 CPU seconds.
 
 ## Runs outside CI
 
